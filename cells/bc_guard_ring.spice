@@ -1,0 +1,3 @@
+* bc_guard_ring schematic
+.subckt bc_guard_ring VDD VSS
+.ends bc_guard_ring

@@ -1,0 +1,141 @@
+//! Cell builders
+
+use std::path::Path;
+
+use crate::cell::{Cell, PinUse};
+use crate::devices::{self, TapKind, Tech};
+use crate::geom::{grid_up, nm, Rect};
+use crate::layers::*;
+
+/// Width of every guard and tap ring around a finger.
+pub const RING_WIDTH: i64 = 500;
+
+/// Height of each rail strip of the guard-ring slice.
+pub const RAIL_WIDTH: i64 = 1000;
+
+/// Where the kit's pad cells declare their size, below the kit's folder.
+pub const IO_LEF: &str = "libs.ref/sg13g2_io/lef/sg13g2_io.lef";
+
+pub const NAMES: &[&str] = &["bc_down_diode_s", "bc_down_diode_l", "bc_up_diode_s", "bc_up_diode_l", "bc_guard_ring"];
+
+/// Finger sizes (width, length) in nm, as the schematics give them.
+pub fn finger_size(name: &str) -> Option<(i64, i64)> {
+    match name {
+        "bc_down_diode_s" => Some((nm(2.0), nm(2.0))),
+        "bc_down_diode_l" => Some((nm(2.0), nm(8.0))),
+        "bc_up_diode_s" => Some((nm(5.0), nm(0.13))),
+        "bc_up_diode_l" => Some((nm(10.0), nm(0.13))),
+        _ => None,
+    }
+}
+
+/// Pad pitch of sg13g2_io: the width of its analog pad cell in the kit's LEF.
+pub fn pad_pitch(kit_folder: &Path) -> Result<i64, String> {
+    let path = kit_folder.join(IO_LEF);
+    let text = std::fs::read_to_string(&path).map_err(|e| format!("cannot read {}: {e}", path.display()))?;
+    let mut inside = false;
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            ["MACRO", name, ..] => inside = *name == "sg13g2_IOPadAnalog",
+            ["SIZE", width, "BY", _height, ..] if inside => {
+                let value: f64 = width.parse().map_err(|_| format!("{}: SIZE {width} is not a number", path.display()))?;
+                return Ok(nm(value));
+            }
+            _ => {}
+        }
+    }
+    Err(format!("{} has no SIZE for sg13g2_IOPadAnalog", path.display()))
+}
+
+pub fn build(name: &str, tech: &Tech, kit_folder: &Path) -> Result<Cell, String> {
+    let mut cell = match name {
+        "bc_down_diode_s" | "bc_down_diode_l" => down_diode(name, tech),
+        "bc_up_diode_s" | "bc_up_diode_l" => up_diode(name, tech),
+        "bc_guard_ring" => guard_ring(name, tech, pad_pitch(kit_folder)?),
+        other => return Err(format!("no cell is called {other}")),
+    };
+    cell.to_origin();
+    let off = cell.off_grid();
+    if !off.is_empty() {
+        return Err(format!("{name} has shapes off the 5 nm grid: {}", off.join(", ")));
+    }
+    Ok(cell)
+}
+
+/// A dantenna finger inside a ptap guard ring on VSS.
+fn down_diode(name: &str, tech: &Tech) -> Cell {
+    let (width, length) = finger_size(name).expect("a down-diode size");
+    let mut cell = Cell::new(name);
+    let finger = devices::dantenna(&mut cell, tech, width, length);
+
+    // ring
+    let psd_margin = tech.psd_pwell_enclosure;
+    let gap = grid_up(tech.activ_space.max(psd_margin + tech.psd_nplus_space).max(tech.metal1_wide_space));
+    let ring = devices::tap_ring(&mut cell, tech, finger.activ.grown(gap), RING_WIDTH, TapKind::Substrate);
+
+    cell.port("PAD", PinUse::Signal, METAL1, &[finger.cathode_metal]);
+    cell.port("VSS", PinUse::Ground, METAL1, &ring);
+    cell
+}
+
+/// A gated sg13_lv_pmos finger inside an ntap ring on VDD, gate and source tied to the ring.
+fn up_diode(name: &str, tech: &Tech) -> Cell {
+    let (width, length) = finger_size(name).expect("an up-diode size");
+    let mut cell = Cell::new(name);
+    let finger = devices::pmos_finger(&mut cell, tech, width, length);
+
+    // ring clearances
+    let side = grid_up((tech.psd_nwell_enclosure + tech.psd_nplus_nwell_space).max(tech.activ_space));
+    let top = grid_up(tech.psd_gate_enclosure + tech.psd_nplus_nwell_space);
+    let gate_pad_bottom = finger.gate_metal.y0 + tech.metal1_endcap - tech.poly_cont_enclosure;
+    let below = (-finger.implant.y0 + tech.psd_nplus_nwell_space)
+        .max(-gate_pad_bottom + tech.poly_activ_space)
+        .max(-(finger.gate_metal.y0 + tech.metal1_endcap) + tech.poly_cont_activ_space);
+    let inner = Rect::new(finger.activ.x0 - side, finger.activ.y0 - grid_up(below), finger.activ.x1 + side, finger.activ.y1 + top);
+    let mut supply = devices::tap_ring(&mut cell, tech, inner, RING_WIDTH, TapKind::Well);
+
+    // source and gate ties
+    let source_tie = Rect::new(inner.x0, inner.y0, finger.source_metal.x1, finger.source_metal.y1);
+    let gate_tie = Rect::new(finger.source_metal.x0, inner.y0, finger.gate_metal.x1, finger.gate_metal.y1);
+    cell.rect(METAL1, finger.source_metal);
+    cell.rect(METAL1, source_tie);
+    cell.rect(METAL1, gate_tie);
+    cell.rect(METAL1, finger.drain_metal);
+    supply.extend([source_tie, gate_tie]);
+
+    // well
+    cell.rect(NWELL, inner.grown(RING_WIDTH + tech.nwell_tie_enclosure));
+
+    cell.port("PAD", PinUse::Signal, METAL1, &[finger.drain_metal]);
+    cell.port("VDD", PinUse::Power, METAL1, &supply);
+    cell
+}
+
+/// One pad pitch of ptap (VSS) and ntap (VDD) rails that continue into the next slice.
+fn guard_ring(name: &str, tech: &Tech, pitch: i64) -> Cell {
+    let mut cell = Cell::new(name);
+
+    // substrate rail
+    let psd_margin = grid_up(tech.psd_pwell_enclosure.max((tech.psd_width - RAIL_WIDTH + 1) / 2));
+    let end = grid_up(tech.activ_space / 2).max(tech.psd_pwell_enclosure);
+    let ptap = Rect::new(end, psd_margin, pitch - end, psd_margin + RAIL_WIDTH);
+    devices::contacted_strip(&mut cell, tech, ptap);
+    cell.rect(PSD, Rect::new(0, 0, pitch, ptap.y1 + psd_margin));
+    let vss = Rect::new(0, ptap.y0, pitch, ptap.y1);
+    cell.rect(METAL1, vss);
+
+    // well rail
+    let well_bottom = ptap.y1 + grid_up(tech.nwell_ptap_space.max(psd_margin + tech.psd_nplus_nwell_space));
+    let tie_end = tech.nwell_tie_enclosure;
+    let ntap_y0 = well_bottom + tech.nwell_tie_enclosure;
+    let ntap = Rect::new(tie_end, ntap_y0, pitch - tie_end, ntap_y0 + RAIL_WIDTH);
+    devices::contacted_strip(&mut cell, tech, ntap);
+    cell.rect(NWELL, Rect::new(0, well_bottom, pitch, ntap.y1 + tech.nwell_tie_enclosure));
+    let vdd = Rect::new(0, ntap.y0, pitch, ntap.y1);
+    cell.rect(METAL1, vdd);
+
+    cell.port("VDD", PinUse::Power, METAL1, &[vdd]);
+    cell.port("VSS", PinUse::Ground, METAL1, &[vss]);
+    cell
+}

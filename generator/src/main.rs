@@ -1,0 +1,67 @@
+//! bcgen command line
+
+use std::collections::BTreeMap;
+use std::path::PathBuf;
+use std::process::ExitCode;
+
+use bcgen::cells;
+use bcgen::devices::Tech;
+use bcgen::rules::Rules;
+use bcgen::{gdsio, lefio};
+
+const USAGE: &str = "usage: bcgen [--kit NAME] [--out FOLDER] all | CELL...";
+
+fn run() -> Result<(), String> {
+    let mut kit = "ihp-sg13g2".to_string();
+    let mut out = PathBuf::from("build");
+    let mut wanted = Vec::new();
+    let mut args = std::env::args().skip(1);
+    while let Some(arg) = args.next() {
+        match arg.as_str() {
+            "--kit" => kit = args.next().ok_or(USAGE)?,
+            "--out" => out = PathBuf::from(args.next().ok_or(USAGE)?),
+            "-h" | "--help" => {
+                println!("{USAGE}");
+                return Ok(());
+            }
+            "all" => wanted.extend(cells::NAMES.iter().map(|s| s.to_string())),
+            other if other.starts_with('-') => return Err(format!("unknown option {other}\n{USAGE}")),
+            other => wanted.push(other.to_string()),
+        }
+    }
+    if wanted.is_empty() {
+        return Err(USAGE.to_string());
+    }
+
+    // rules
+    let root = std::env::var_os("PDK_ROOT").map(PathBuf::from).ok_or("PDK_ROOT is not set")?;
+    let rules = Rules::load(&root, &kit).map_err(|e| e.to_string())?;
+    let tech = Tech::new(&rules).map_err(|e| e.to_string())?;
+    let kit_folder = root.join(&kit);
+
+    // cells
+    std::fs::create_dir_all(out.join("gds")).map_err(|e| e.to_string())?;
+    std::fs::create_dir_all(out.join("lef")).map_err(|e| e.to_string())?;
+    for name in &wanted {
+        let cell = cells::build(name, &tech, &kit_folder)?;
+        let frame = cell.outline.or_else(|| cell.bbox()).unwrap_or_default();
+        let gds = out.join("gds").join(format!("{name}.gds"));
+        let lef = out.join("lef").join(format!("{name}.lef"));
+        let mut library = BTreeMap::new();
+        library.insert(name.clone(), cell.clone());
+        gdsio::write(name, &library, &gds).map_err(|e| e.to_string())?;
+        lefio::write(&cell, &lef)?;
+        println!("bcgen: {name} {:.3} x {:.3} um -> {}", frame.width() as f64 / 1000.0, frame.height() as f64 / 1000.0, gds.display());
+    }
+    Ok(())
+}
+
+fn main() -> ExitCode {
+    match run() {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(message) => {
+            eprintln!("bcgen: {message}");
+            ExitCode::FAILURE
+        }
+    }
+}

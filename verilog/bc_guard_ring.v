@@ -1,0 +1,5 @@
+// bc_guard_ring ports
+module bc_guard_ring (VDD, VSS);
+  inout VDD;
+  inout VSS;
+endmodule
