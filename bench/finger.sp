@@ -1,32 +1,33 @@
 finger bench
 
-* leakage bias
-* Its own 1.32 V source, because the leakage rows are at 1.32 V at every corner.
+* set the leakage bias and the up fingers' gate widths
+* The leakage bias is a fixed 1.32 V rather than {vdd}, because the leakage rows
+* are at 1.32 V at every corner.
 .param vleak=1.32
 .param w_up_s=5
 .param w_up_l=10
 
-* capacitance step
+* set the capacitance step
 .param vstep=10m
 .param tstep=1n
 .param trise=100p
 .param tfrom=0.5n
 .param tto=11n
 
-* down diodes reverse biased
+* reverse-bias the down diodes
 vleak_down_s leak_down_s 0 {vleak}
 xleak_down_s leak_down_s 0 bc_down_diode_s
 vleak_down_l leak_down_l 0 {vleak}
 xleak_down_l leak_down_l 0 bc_down_diode_l
 
-* up diodes in the IOZL state
+* hold the up diodes in the IOZL state
 vleak_vdd leak_vdd 0 {vleak}
 vleak_up_s leak_up_s 0 0
 xleak_up_s leak_up_s leak_vdd bc_up_diode_s
 vleak_up_l leak_up_l 0 0
 xleak_up_l leak_up_l leak_vdd bc_up_diode_l
 
-* steps at 0 V bias
+* step every finger from 0 V
 vcap_down_s cap_down_s 0 pwl(0 0 {tstep} 0 {tstep+trise} {vstep})
 xcap_down_s cap_down_s 0 bc_down_diode_s
 vcap_down_l cap_down_l 0 pwl(0 0 {tstep} 0 {tstep+trise} {vstep})
@@ -38,7 +39,7 @@ xcap_up_l cap_up_l 0 bc_up_diode_l
 
 .tran 5p {tto+0.1n} 0 20p
 
-* leakage in nA
+* measure leakage in nA
 .meas tran bc_down_diode_s_leak_na find par('-1e9*i(vleak_down_s)') at=0.5n
 .meas tran bc_down_diode_l_leak_na find par('-1e9*i(vleak_down_l)') at=0.5n
 .meas tran bc_up_diode_s_leak_na find par('1e9*i(vleak_up_s)') at=0.5n
@@ -46,27 +47,27 @@ xcap_up_l cap_up_l 0 bc_up_diode_l
 .meas tran bc_up_diode_s_leak_na_per_um param='bc_up_diode_s_leak_na/w_up_s'
 .meas tran bc_up_diode_l_leak_na_per_um param='bc_up_diode_l_leak_na/w_up_l'
 
-* charge over swing in fF
+* measure charge over swing in fF
 * The DC current before and after the step is taken out of the integral,
-* because the PMOS channel leaks as much charge as the finger stores at ff_hot.
-.meas tran down_s_i0 find i(vcap_down_s) at={tfrom}
-.meas tran down_s_i1 find i(vcap_down_s) at={tto}
-.meas tran down_s_q integ i(vcap_down_s) from={tfrom} to={tto}
-.meas tran bc_down_diode_s_cap_ff param='-1e15*(down_s_q-down_s_i0*(tstep+trise/2-tfrom)-down_s_i1*(tto-tstep-trise/2))/vstep'
+* because at ff_hot the PMOS channel passes more charge in the window than the finger stores.
+.meas tran down_s_i_before find i(vcap_down_s) at={tfrom}
+.meas tran down_s_i_after find i(vcap_down_s) at={tto}
+.meas tran down_s_charge integ i(vcap_down_s) from={tfrom} to={tto}
+.meas tran bc_down_diode_s_cap_ff param='-1e15*(down_s_charge-down_s_i_before*(tstep+trise/2-tfrom)-down_s_i_after*(tto-tstep-trise/2))/vstep'
 
-.meas tran down_l_i0 find i(vcap_down_l) at={tfrom}
-.meas tran down_l_i1 find i(vcap_down_l) at={tto}
-.meas tran down_l_q integ i(vcap_down_l) from={tfrom} to={tto}
-.meas tran bc_down_diode_l_cap_ff param='-1e15*(down_l_q-down_l_i0*(tstep+trise/2-tfrom)-down_l_i1*(tto-tstep-trise/2))/vstep'
+.meas tran down_l_i_before find i(vcap_down_l) at={tfrom}
+.meas tran down_l_i_after find i(vcap_down_l) at={tto}
+.meas tran down_l_charge integ i(vcap_down_l) from={tfrom} to={tto}
+.meas tran bc_down_diode_l_cap_ff param='-1e15*(down_l_charge-down_l_i_before*(tstep+trise/2-tfrom)-down_l_i_after*(tto-tstep-trise/2))/vstep'
 
-.meas tran up_s_i0 find i(vcap_up_s) at={tfrom}
-.meas tran up_s_i1 find i(vcap_up_s) at={tto}
-.meas tran up_s_q integ i(vcap_up_s) from={tfrom} to={tto}
-.meas tran bc_up_diode_s_cap_ff param='-1e15*(up_s_q-up_s_i0*(tstep+trise/2-tfrom)-up_s_i1*(tto-tstep-trise/2))/vstep'
+.meas tran up_s_i_before find i(vcap_up_s) at={tfrom}
+.meas tran up_s_i_after find i(vcap_up_s) at={tto}
+.meas tran up_s_charge integ i(vcap_up_s) from={tfrom} to={tto}
+.meas tran bc_up_diode_s_cap_ff param='-1e15*(up_s_charge-up_s_i_before*(tstep+trise/2-tfrom)-up_s_i_after*(tto-tstep-trise/2))/vstep'
 
-.meas tran up_l_i0 find i(vcap_up_l) at={tfrom}
-.meas tran up_l_i1 find i(vcap_up_l) at={tto}
-.meas tran up_l_q integ i(vcap_up_l) from={tfrom} to={tto}
-.meas tran bc_up_diode_l_cap_ff param='-1e15*(up_l_q-up_l_i0*(tstep+trise/2-tfrom)-up_l_i1*(tto-tstep-trise/2))/vstep'
+.meas tran up_l_i_before find i(vcap_up_l) at={tfrom}
+.meas tran up_l_i_after find i(vcap_up_l) at={tto}
+.meas tran up_l_charge integ i(vcap_up_l) from={tfrom} to={tto}
+.meas tran bc_up_diode_l_cap_ff param='-1e15*(up_l_charge-up_l_i_before*(tstep+trise/2-tfrom)-up_l_i_after*(tto-tstep-trise/2))/vstep'
 
 .end

@@ -23,8 +23,8 @@ pub fn finger_size(name: &str) -> Option<(i64, i64)> {
     match name {
         "bc_down_diode_s" => Some((nm(2.0), nm(2.0))),
         "bc_down_diode_l" => Some((nm(2.0), nm(8.0))),
-        "bc_up_diode_s" => Some((nm(5.0), nm(0.13))),
-        "bc_up_diode_l" => Some((nm(10.0), nm(0.13))),
+        "bc_up_diode_s" => Some((nm(5.0), nm(0.18))),
+        "bc_up_diode_l" => Some((nm(10.0), nm(0.18))),
         _ => None,
     }
 }

@@ -1,0 +1,65 @@
+//! Geometry core tests
+
+use bcgen::geom::{grid_down, grid_up, nm, Placement, Point, Polygon, Rect};
+
+#[test]
+fn rectangles_take_any_two_corners() {
+    assert_eq!(Rect::new(10, 20, 0, 5), Rect::new(0, 5, 10, 20));
+    assert_eq!(Rect::new(0, 0, 10, 20).area(), 200);
+}
+
+#[test]
+fn touching_is_not_overlapping() {
+    let a = Rect::new(0, 0, 10, 10);
+    assert!(!a.overlaps(&Rect::new(10, 0, 20, 10)));
+    assert!(a.overlaps(&Rect::new(9, 9, 20, 20)));
+    assert!(Rect::new(9, 9, 20, 20).overlaps(&a));
+}
+
+#[test]
+fn distance_is_edge_to_edge() {
+    let a = Rect::new(0, 0, 10, 10);
+    assert_eq!(a.distance(&Rect::new(13, 0, 20, 10)), 3.0);
+    assert_eq!(Rect::new(13, 0, 20, 10).distance(&a), 3.0);
+    assert_eq!(a.distance(&Rect::new(13, 14, 20, 20)), 5.0);
+    assert_eq!(a.distance(&Rect::new(5, 5, 20, 20)), 0.0);
+}
+
+#[test]
+fn lengths_snap_to_the_grid() {
+    assert_eq!(nm(0.122), 122);
+    assert_eq!(grid_up(122), 125);
+    assert_eq!(grid_up(125), 125);
+    assert_eq!(grid_down(124), 120);
+    assert_eq!(grid_down(-1), -5);
+    assert!(!Rect::new(0, 0, 122, 10).on_grid());
+}
+
+#[test]
+fn placements_turn_and_mirror_as_gds_does() {
+    let point = Point::new(3, 1);
+    let mut placement = Placement::at(100, 0);
+    assert_eq!(placement.apply(point), Point::new(103, 1));
+    placement.quarter_turns = 1;
+    assert_eq!(placement.apply(point), Point::new(99, 3));
+    placement.mirror_x = true;
+    assert_eq!(placement.apply(point), Point::new(101, 3));
+    let turned = Rect::new(0, 0, 10, 20).transformed(&Placement { origin: Point::new(0, 0), mirror_x: false, quarter_turns: 2 });
+    assert_eq!(turned, Rect::new(-10, -20, 0, 0));
+}
+
+#[test]
+fn polygons_know_their_area_and_box() {
+    let ell = Polygon::new(vec![
+        Point::new(0, 0),
+        Point::new(20, 0),
+        Point::new(20, 10),
+        Point::new(10, 10),
+        Point::new(10, 20),
+        Point::new(0, 20),
+    ]);
+    assert_eq!(ell.doubled_area(), 600);
+    assert!(ell.is_manhattan());
+    assert_eq!(ell.bbox(), Rect::new(0, 0, 20, 20));
+    assert!(!Polygon::new(vec![Point::new(0, 0), Point::new(10, 10), Point::new(0, 10)]).is_manhattan());
+}

@@ -1,0 +1,369 @@
+# Finger bench hand calculation
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+
+import finger_hand  # noqa: E402
+import finger_post  # noqa: E402
+from finger_hand import HandError, hand_caps  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "finger"
+EXTRACTED = CASES / "extracted_up_s.spice"
+NETLIST = CASES / "cells.spice"
+DECK_OUTPUT = CASES / "deck_output.txt"
+PDK_ROOT = os.environ.get("PDK_ROOT", "")
+KIT_FILES = ("diodes.lib", "cornerMOSlv.lib", "sg13g2_moslv_mod.lib", "sg13g2_moslv_parm.lib")
+
+# dantenna models, diodes.lib
+DAREA_CJ0 = 9.371e-16
+DPERIM_CJ = 1.821e-17
+
+# sg13g2_lv_pmos_psp and its subcircuit
+CJORBOT = 0.00086306
+CJORSTI = 3.1915e-11
+CJORGAT = 2.7474e-11
+TOXOVO = 1.9704e-09
+LOV = 2.5254e-08
+NOVO = 3.104e25
+CFRW = 1e-16
+WOT = 1.5e-8
+DWQ = 1.5e-8
+Z1 = 0.34e-6
+TRJ = 21.0
+
+# mos_ss multipliers, cornerMOSlv.lib
+SS_CJOR = 1.08
+SS_TOXOV = 1.04
+
+
+def dantenna_by_hand(length_um, width_um):
+    return DAREA_CJ0 * length_um * width_um + DPERIM_CJ * 2 * (length_um + width_um)
+
+
+def pmos_by_hand(width, cjor_scale=1.0, toxov_scale=1.0):
+    # sum the junction at its reference temperature, where each part is its own cjor
+    gate_edge = width - 2 * WOT
+    drain_area = width * Z1
+    drain_perimeter = 2 * (width + Z1)
+    junction = cjor_scale * (drain_area * CJORBOT
+                             + (drain_perimeter - gate_edge) * CJORSTI
+                             + gate_edge * CJORGAT)
+
+    # put the overlap oxide in series with the flat-band capacitance of the drain extension
+    eps_si = 11.8 * 8.8541878e-12
+    oxide = 3.9 * 8.8541878e-12 / (TOXOVO * toxov_scale)
+    thermal = 1.380649e-23 * (TRJ + 273.15) / 1.602177e-19
+    debye = math.sqrt(eps_si * thermal / (1.602177e-19 * NOVO))
+    flat_band = eps_si / debye
+    overlap = (width - 2 * WOT + DWQ) * LOV / (1 / oxide + 1 / flat_band)
+
+    fringe = CFRW * (width + DWQ) / 1e-6
+    return junction + overlap + fringe
+
+
+def kit_copy(tmp_path):
+    folder = tmp_path / finger_hand.MODEL_FOLDER
+    folder.mkdir(parents=True)
+    for name in KIT_FILES:
+        shutil.copy(Path(PDK_ROOT) / finger_hand.MODEL_FOLDER / name, folder / name)
+    return folder
+
+
+def replace_once(path, old, new):
+    text = path.read_text()
+    assert text.count(old) == 1, f"{old} is not unique in {path.name}"
+    path.write_text(text.replace(old, new))
+
+
+def good_figures():
+    figures = {}
+    for cell, leak in (("bc_down_diode_s", "0.1"), ("bc_down_diode_l", "0.2")):
+        figures[f"{cell}_leak_na"] = leak
+    for cell, leak in (("bc_up_diode_s", "0.3"), ("bc_up_diode_l", "0.4")):
+        figures[f"{cell}_leak_na_per_um"] = leak
+    for cell in finger_hand.CELLS:
+        figures[f"{cell}_cap_ff"] = "4.0"
+    return figures
+
+
+def good_hand():
+    return {cell: (4.0e-15, 0.0) for cell in finger_hand.CELLS}
+
+
+def lines_to_dict(lines):
+    return dict((name.strip(), float(value)) for name, value in (line.split("=") for line in lines))
+
+
+def run_script(script, env_changes, *args):
+    env = dict(os.environ)
+    for name, value in env_changes.items():
+        if value is None:
+            env.pop(name, None)
+        else:
+            env[name] = value
+    return subprocess.run([sys.executable, str(ROOT / "bench" / script), *args],
+                          cwd=ROOT, env=env, capture_output=True, text=True)
+
+
+# check against the typed model numbers
+
+def test_pdk_root_is_set():
+    assert PDK_ROOT, "PDK_ROOT must point at the kit"
+
+
+def test_dantenna_at_tnom():
+    caps = hand_caps([NETLIST], "tt", 27.0)
+    print(f"dantenna: {caps['bc_down_diode_s'] * 1e15:.4f} and {caps['bc_down_diode_l'] * 1e15:.4f} fF")
+    assert caps["bc_down_diode_s"] == pytest.approx(dantenna_by_hand(2, 2), rel=0.01)
+    assert caps["bc_down_diode_l"] == pytest.approx(dantenna_by_hand(8, 2), rel=0.01)
+
+
+def test_pmos_at_trj_tt():
+    caps = hand_caps([NETLIST], "tt", TRJ)
+    print(f"gated PMOS: {caps['bc_up_diode_s'] * 1e15:.4f} and {caps['bc_up_diode_l'] * 1e15:.4f} fF")
+    assert caps["bc_up_diode_s"] == pytest.approx(pmos_by_hand(5e-6), rel=0.01)
+    assert caps["bc_up_diode_l"] == pytest.approx(pmos_by_hand(10e-6), rel=0.01)
+
+
+def test_pmos_at_trj_ss():
+    caps = hand_caps([NETLIST], "ss", TRJ)
+    expected = pmos_by_hand(5e-6, cjor_scale=SS_CJOR, toxov_scale=SS_TOXOV)
+    assert caps["bc_up_diode_s"] == pytest.approx(expected, rel=0.01)
+
+
+def test_temperature_moves_junctions():
+    cold = hand_caps([NETLIST], "tt", -40.0)
+    hot = hand_caps([NETLIST], "tt", 125.0)
+    assert hot["bc_down_diode_s"] > cold["bc_down_diode_s"] * 1.1
+
+
+def test_given_drain_area_is_used(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    text = NETLIST.read_text().replace("w=5u l=0.13u ng=1", "w=5u l=0.13u ng=1 as=1.7p ad=3.4p ps=10.68u pd=10.68u")
+    netlist.write_text(text)
+    caps = hand_caps([netlist], "tt", TRJ)
+    extra = 1.7e-12 * CJORBOT
+    assert caps["bc_up_diode_s"] == pytest.approx(pmos_by_hand(5e-6) + extra, rel=0.01)
+
+
+# check the limits that the post script judges
+
+def test_post_passes_good_figures():
+    figures = lines_to_dict(finger_post.results(good_figures(), good_hand()))
+    assert figures["bc_up_diode_l_cap_ratio"] == pytest.approx(1.0)
+
+
+def test_leakage_of_zero_passes():
+    figures = good_figures()
+    figures["bc_down_diode_s_leak_na"] = "0"
+    finger_post.results(figures, good_hand())
+
+
+def test_negative_leakage_fails():
+    figures = good_figures()
+    figures["bc_up_diode_l_leak_na_per_um"] = "-1e-9"
+    with pytest.raises(HandError, match="wrong way"):
+        finger_post.results(figures, good_hand())
+
+
+def test_small_capacitance_passes():
+    figures = good_figures()
+    figures["bc_down_diode_l_cap_ff"] = "1e-9"
+    finger_post.results(figures, good_hand())
+
+
+def test_zero_capacitance_fails():
+    figures = good_figures()
+    figures["bc_down_diode_l_cap_ff"] = "0"
+    with pytest.raises(HandError, match="positive"):
+        finger_post.results(figures, good_hand())
+
+
+def test_zero_hand_capacitance_fails():
+    hand = good_hand()
+    hand["bc_up_diode_s"] = (0.0, 1.0e-15)
+    with pytest.raises(HandError, match="hand calculation"):
+        finger_post.results(good_figures(), hand)
+
+
+@pytest.mark.parametrize("small, large", [("1.5", "2.5"), ("2.5", "1.5")])
+def test_greater_down_leakage_is_taken(small, large):
+    figures = good_figures()
+    figures["bc_down_diode_s_leak_na"] = small
+    figures["bc_down_diode_l_leak_na"] = large
+    result = lines_to_dict(finger_post.results(figures, good_hand()))
+    assert result["down_diode_leak_na"] == 2.5
+
+
+@pytest.mark.parametrize("small, large", [("7.5", "9.5"), ("9.5", "7.5")])
+def test_greater_up_leakage_is_taken(small, large):
+    figures = good_figures()
+    figures["bc_up_diode_s_leak_na_per_um"] = small
+    figures["bc_up_diode_l_leak_na_per_um"] = large
+    result = lines_to_dict(finger_post.results(figures, good_hand()))
+    assert result["up_diode_leak_na_per_um"] == 9.5
+
+
+# refuse missing or garbled input
+
+def test_missing_diode_file(tmp_path):
+    folder = kit_copy(tmp_path)
+    (folder / "diodes.lib").unlink()
+    with pytest.raises(HandError, match="diodes.lib"):
+        hand_caps([NETLIST], "tt", 25.0, root=str(tmp_path))
+
+
+def test_missing_corner_file(tmp_path):
+    folder = kit_copy(tmp_path)
+    (folder / "cornerMOSlv.lib").unlink()
+    with pytest.raises(HandError, match="cornerMOSlv.lib"):
+        hand_caps([NETLIST], "tt", 25.0, root=str(tmp_path))
+
+
+def test_unknown_kit_fails():
+    result = run_script("finger_hand.py", {"PDK_ROOT": "/nonexistent/nokit"}, "--process", "tt", "--temp", "25")
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "nokit" in result.stderr
+
+
+def test_unknown_process_fails():
+    with pytest.raises(HandError, match="mos_xx"):
+        hand_caps([NETLIST], "xx", 25.0)
+
+
+def test_garbled_diode_line(tmp_path):
+    folder = kit_copy(tmp_path)
+    replace_once(folder / "diodes.lib", "cj0=9.371E-016", "cj0 9.371E-016")
+    with pytest.raises(HandError, match="diodes.lib:19"):
+        hand_caps([NETLIST], "tt", 25.0, root=str(tmp_path))
+
+
+def test_garbled_diode_number(tmp_path):
+    folder = kit_copy(tmp_path)
+    replace_once(folder / "diodes.lib", "cj=1.821E-017", "cj=1.82lE-017")
+    with pytest.raises(HandError, match="not a number"):
+        hand_caps([NETLIST], "tt", 25.0, root=str(tmp_path))
+
+
+def test_garbled_pmos_expression(tmp_path):
+    folder = kit_copy(tmp_path)
+    text = (folder / "sg13g2_moslv_parm.lib").read_text()
+    start = text.index(".model sg13g2_lv_pmos_psp ")
+    end = text.index(".model", start + 1)
+    block = text[start:end].replace("'0.00086306*sg13g2_lv_pmos_cjorbot'", "'0.00086306*/sg13g2_lv_pmos_cjorbot'")
+    (folder / "sg13g2_moslv_parm.lib").write_text(text[:start] + block + text[end:])
+    with pytest.raises(HandError, match="expression"):
+        hand_caps([NETLIST], "tt", 25.0, root=str(tmp_path))
+
+
+def test_missing_pmos_parameter(tmp_path):
+    folder = kit_copy(tmp_path)
+    text = (folder / "sg13g2_moslv_parm.lib").read_text()
+    start = text.index(".model sg13g2_lv_pmos_psp ")
+    end = text.index(".model", start + 1)
+    block = text[start:end].replace("cjorsti       =  '3.1915e-11*sg13g2_lv_pmos_cjorsti'", "")
+    assert block != text[start:end]
+    (folder / "sg13g2_moslv_parm.lib").write_text(text[:start] + block + text[end:])
+    with pytest.raises(HandError, match="no parameter cjorsti"):
+        hand_caps([NETLIST], "tt", 25.0, root=str(tmp_path))
+
+
+def test_unknown_device_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST.read_text().replace("dantenna w=2u l=8u", "dpantenna w=2u l=8u"))
+    with pytest.raises(HandError, match="dpantenna"):
+        hand_caps([netlist], "tt", 25.0)
+
+
+def test_missing_cell_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST.read_text().replace("bc_up_diode_l", "bc_other"))
+    with pytest.raises(HandError, match="bc_up_diode_l"):
+        hand_caps([netlist], "tt", 25.0)
+
+
+# run the post script on deck output
+
+def post_env(run_dir):
+    return {"SIGNOFF_DIR": str(run_dir), "SIGNOFF_NETLIST": str(NETLIST),
+            "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "25"}
+
+
+def test_post_on_deck_output(tmp_path):
+    shutil.copy(DECK_OUTPUT, tmp_path / "run.log")
+    result = run_script("finger_post.py", post_env(tmp_path))
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    figures = lines_to_dict(result.stdout.splitlines())
+    for cell in finger_hand.CELLS:
+        assert figures[f"{cell}_cap_ratio"] == pytest.approx(1.0, abs=0.01)
+    assert figures["up_diode_leak_na_per_um"] == pytest.approx(0.037887, rel=1e-3)
+
+
+def test_post_without_deck_output(tmp_path):
+    result = run_script("finger_post.py", post_env(tmp_path))
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "run.log" in result.stderr
+
+
+def test_post_with_failed_measure(tmp_path):
+    text = DECK_OUTPUT.read_text()
+    (tmp_path / "run.log").write_text(text.replace("bc_up_diode_l_cap_ff=  8.49983e+00", "bc_up_diode_l_cap_ff=   failed"))
+    result = run_script("finger_post.py", post_env(tmp_path))
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "bc_up_diode_l_cap_ff" in result.stderr
+
+
+def test_post_with_missing_figure(tmp_path):
+    lines = DECK_OUTPUT.read_text().splitlines()
+    kept = [line for line in lines if not line.startswith("bc_down_diode_s_leak_na")]
+    assert len(kept) == len(lines) - 1
+    (tmp_path / "run.log").write_text("\n".join(kept))
+    result = run_script("finger_post.py", post_env(tmp_path))
+    assert result.returncode != 0
+    assert "bc_down_diode_s_leak_na" in result.stderr
+
+
+def test_post_without_environment(tmp_path):
+    shutil.copy(DECK_OUTPUT, tmp_path / "run.log")
+    result = run_script("finger_post.py", {"SIGNOFF_TEMP": None, "SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode != 0
+    assert "SIGNOFF_TEMP" in result.stderr
+
+
+def test_extracted_wiring_on_the_pad_is_added():
+    device = hand_caps([NETLIST], "tt", 25.0)
+    parts = finger_hand.hand_parts([NETLIST, EXTRACTED], "tt", 25.0)
+    # Cw0 PAD VDD is on the pad; Cw1 VDD untied_substrate is not
+    assert parts["bc_up_diode_s"][1] == pytest.approx(1.5e-15, rel=1e-9)
+    # the extracted drain area and perimeter equal the kit's own for ng=1, so the device part is unchanged
+    assert parts["bc_up_diode_s"][0] == pytest.approx(device["bc_up_diode_s"], rel=1e-3)
+    assert parts["bc_down_diode_s"][1] == 0.0
+
+
+def test_wiring_from_the_other_port_is_left_out(tmp_path):
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(NETLIST.read_text().replace(
+        "XD1 VSS PAD dantenna w=2u l=2u", "XD1 VSS PAD dantenna w=2u l=2u\nCw0 VSS untied 3f"))
+    parts = finger_hand.hand_parts([netlist], "tt", 25.0)
+    assert parts["bc_down_diode_s"][1] == 0.0
+
+
+def test_garbled_wiring_capacitor_fails(tmp_path):
+    netlist = tmp_path / "garbled.spice"
+    netlist.write_text(NETLIST.read_text().replace(
+        "XD1 VSS PAD dantenna w=2u l=2u", "XD1 VSS PAD dantenna w=2u l=2u\nCw0 PAD VSS lots"))
+    with pytest.raises(HandError, match="not a number"):
+        finger_hand.hand_parts([netlist], "tt", 25.0)

@@ -1,0 +1,94 @@
+# buslessclamp
+
+buslessclamp is a library of ESD cells for IHP SG13G2. Its goal is `bc_rx_pair`, a macro
+that protects the two inputs of a 1.2 V differential receiver with a local clamp beside
+each pad and a shared rail clamp inside the macro, tiled at the 80 um pad pitch of
+sg13g2_io. The design is the local-clamp arrangement of the article "ESD solutions for
+high-speed SerDes" (its Figures 7 and 12), built from the devices that the kit models.
+
+This release holds the generator and the first five leaf cells. The clamps, the slices
+and the macro follow. Every part that is not built yet has a row in `signoff/pending`.
+
+## Set-up and use
+
+You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Rust with cargo,
+Python 3 with pytest, ngspice, Magic, Netgen and KLayout, and `signoff`, the project's
+sign-off command, on your `PATH`. From the root of a clone:
+
+    make
+    make test
+
+`make` builds every cell's GDS and LEF into `build/`. `make test` runs the generator's
+tests and the bench tests, prints the open items of `signoff/pending`, and then runs
+`signoff run signoff/buslessclamp.toml` whole. It fails when that fails.
+
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+that failed is on the pending list, so the run is green in CI but nothing is released.
+
+## Cells
+
+Every cell is a block (`row = false`) drawn by the project's own generator, with its
+ports labelled on Metal1 in the top cell.
+
+| Cell | Ports | Content | Size (um) |
+|---|---|---|---|
+| bc_down_diode_s | PAD VSS | one dantenna finger, 2 x 2 um, in a ptap guard ring | 3.50 x 3.50 |
+| bc_down_diode_l | PAD VSS | one dantenna finger, 2 x 8 um, in a ptap guard ring | 3.50 x 9.50 |
+| bc_up_diode_s | PAD VDD | one gated sg13_lv_pmos finger, W 5 um, L 0.13 um, in an ntap ring | 2.71 x 7.25 |
+| bc_up_diode_l | PAD VDD | one gated sg13_lv_pmos finger, W 10 um, L 0.13 um, in an ntap ring | 2.71 x 12.27 |
+| bc_guard_ring | VDD VSS | ptap rail on VSS and ntap rail on VDD, one pad pitch wide | 80.00 x 2.75 |
+
+The sizes are those that `make` prints. The up diode is the P+/NWell drain junction of a
+PMOS whose gate, source and well are on VDD, so the PSP model conducts it forward. A
+dpantenna is not used, because its model carries almost no forward current (design
+review, R3 and R8). The dantenna model is fitted for reverse bias only.
+
+The guard-ring slice runs its Metal1 rails, pSD and NWell to both side edges, so two
+slices placed side by side share rails and wells. Its Activ stops half an Act.b spacing
+from each side (and NW.e inside the well), so the abutted tie diffusion keeps its
+spacing.
+
+## Views
+
+| View | Where | Made by |
+|---|---|---|
+| Layout | build/gds (not committed) | `bcgen`, the generator |
+| LEF | lef/ (committed) | `bcgen`, renewed with `make lef`; sign-off compares it with a fresh build |
+| Schematic | cells/*.spice (committed) | written by hand, never derived from the layout |
+| Verilog | verilog/ | written by hand, ports only |
+
+## Generator
+
+The generator is the Rust crate in `generator/`. It has its own geometry core on the
+5 nm grid, a table of the kit's layers, drawers for the kit devices, and cell builders.
+Every rule value is read at run time, by its name, from the kit's
+`sg13g2_tech_default.json`. A missing file, garbled JSON, a missing rule or a kit that
+is not installed stops the generator with a message and a non-zero exit. The pad pitch
+is read from the kit's sg13g2_io LEF.
+
+GDS is written through gds21 0.2.0 and LEF through lef21 0.2.0. Both crates are also
+served as 3.0.0-pre.2, a pre-release, so the released 0.2.0 is pinned. Both versions of
+lef21 write a `;` after a `MACRO` name, which LEF does not have and lef21's own reader
+refuses, so the generator removes it before the file is written. GDS dates are fixed,
+so a rebuilt file equals the last one byte for byte.
+
+You can build one cell with `generator/target/release/bcgen --out build bc_up_diode_s`.
+
+## Sign-off
+
+`signoff/buslessclamp.toml` is the sign-off configuration (kind cells). It includes the
+locked specification, `signoff/buslessclamp.limits.toml` and `signoff/window.toml`,
+which are copies of the project's locked files and are never edited here. The
+configuration adds the finger bench (`bench/finger.sp`), whose rows stand in for the
+logic check on the four finger cells.
+
+`bc_guard_ring` has no device and only supply ports, so a bench has nothing to measure
+on it. The command then reports it under logic as having no output and no logic to
+simulate, and the original check passes it over as a cell with no device. It is still
+judged by drc, lvs (no devices, two ports), pex, lef and rebuilt.
+
+## Open items
+
+`signoff/pending` lists every locked row that has no bench or layout yet, and every
+cell, bench and fault of the architecture that is not built yet. `make test` and CI
+print it on every run.
