@@ -103,3 +103,73 @@ First review
      - hbm_vdd must pass on the clean design before the fault is added.
      - Not built yet (step 5). The fault stands in signoff/pending as
        plan:fault:trigger_cap_tenth.
+
+Second review
+-------------
+
+A second review of the plan found four cases by reading alone. Each was run as
+the shortest schematic simulation that shows it, on the kit's models with no
+wiring, so every margin is optimistic. You can repeat every figure below with
+``make study-review2``, which writes ``study/review2/results.txt``. The HBM
+source of that study is 100 pF at 500 V through 2.5 uH and 1.5 kOhm, which
+peaks at 0.320 A into a short with a 3.2 ns rise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - Case
+     - Claim
+     - What the study showed
+     - Outcome
+   * - 1
+     - The local clamp's drain may reach the 2.85 V pad window, although the
+       same transistor is rated to a BVDSS of 2.0 V, and snapback is not
+       modelled.
+     - Held. In a PS zap the PADP local clamp sees 2.66 V at tt and 2.75 V at
+       ss_cold. VDD is then only 1.45 V and 1.56 V, so the excess is mostly the
+       gated PMOS junction's drop at 287 mA. Every other MOS stays below
+       2.0 V, the PADN PMOS closest at 1.91 V (ss_cold).
+     - Still open, because the pad clamp is not built. The rule that every
+       clamp MOS stays below its own least BVDSS in every zap, or is a device
+       rated for the PAD window, is part of the pending row of bc_pad_clamp.
+       The study did not settle whether a DC breakdown figure is the right
+       bound for a nanosecond pulse.
+   * - 2
+     - The macro cuts the pad ring's iovdd and iovss rails.
+     - Held. In sg13g2_io's LEF, sg13g2_IOPadAnalog and sg13g2_Filler200 run
+       iovdd, iovss, vdd and vss edge to edge, iovdd and iovss on Metal3 to
+       TopMetal2 and vdd and vss on Metal3 to TopMetal1. A macro with only
+       PADP, PADN, VDD and VSS breaks all four.
+     - Not built yet. The rule that bc_rx_pair and bc_spacer carry the four
+       rails on the kit's layers and heights, and that the slice model
+       reserves them, is part of their pending rows. The change to the
+       macro's ports alters the architecture, so it gets its own design review
+       before step 4.
+   * - 3
+     - Pad leakage is measured only with the pad high, where the gated PMOS
+       cannot leak.
+     - Held for the plan. With VDD at 1.32 V and PAD at 0 V the L 0.13 um PMOS
+       leaks 12.1 nA/um at ff and ff_hot, 125 C, so PADP leaks 1.45 uA. With
+       the pad high the worst is 693 nA, almost all local clamp. VDD leaks
+       9.79 uA with both pads low.
+     - Fixed. The up-diode fingers are drawn at L 0.18 um, where the study
+       gives 3.9 nA/um (473 nA on the pad, 7.8 uA on VDD). The finger bench
+       row finger_leak_up holds every corner of the extracted fingers to
+       8.3 nA/um with PAD at 0 V, and the fault short_up_diode_channel, which
+       draws the fingers back at 0.13 um, must fail that row. The rule that the leak bench reports the
+       larger of PAD at 0 V and 1.32 V, and takes VDD with both pads low, is
+       part of its pending row.
+   * - 4
+     - The ramp bench leaves out the local clamps, which could take the sum
+       past 100 uA (85 uA alone, about 102 uA in all).
+     - Partly held. At ff_hot the local clamps add 20 % to the rail clamp's
+       current, but the sum is 87.8 uA (73.2 uA alone), under 100 uA. The
+       study leaves the dantennas out of this run, because the stock model
+       stalls a slow ramp at 125 C.
+     - Not built yet. The rule that the ramp bench sums the rail clamp and
+       both local clamps, with both pads following VDD, is part of its
+       pending row.
+
+At L 0.18 um the PS zap changes little: PADP peaks at 2.67 V (tt) and 2.75 V
+(ss_cold) against 2.66 V and 2.75 V at 0.13 um, and the ramp sum is unchanged.

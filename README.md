@@ -34,14 +34,21 @@ ports labelled on Metal1 in the top cell.
 |---|---|---|---|
 | bc_down_diode_s | PAD VSS | one dantenna finger, 2 x 2 um, in a ptap guard ring | 3.50 x 3.50 |
 | bc_down_diode_l | PAD VSS | one dantenna finger, 2 x 8 um, in a ptap guard ring | 3.50 x 9.50 |
-| bc_up_diode_s | PAD VDD | one gated sg13_lv_pmos finger, W 5 um, L 0.13 um, in an ntap ring | 2.71 x 7.25 |
-| bc_up_diode_l | PAD VDD | one gated sg13_lv_pmos finger, W 10 um, L 0.13 um, in an ntap ring | 2.71 x 12.27 |
+| bc_up_diode_s | PAD VDD | one gated sg13_lv_pmos finger, W 5 um, L 0.18 um, in an ntap ring | 2.76 x 7.25 |
+| bc_up_diode_l | PAD VDD | one gated sg13_lv_pmos finger, W 10 um, L 0.18 um, in an ntap ring | 2.76 x 12.27 |
 | bc_guard_ring | VDD VSS | ptap rail on VSS and ntap rail on VDD, one pad pitch wide | 80.00 x 2.75 |
 
 The sizes are those that `make` prints. The up diode is the P+/NWell drain junction of a
 PMOS whose gate, source and well are on VDD, so the PSP model conducts it forward. A
 dpantenna is not used, because its model carries almost no forward current (design
 review, R3 and R8). The dantenna model is fitted for reverse bias only.
+
+The up-diode fingers are drawn at L 0.18 um, not at the 0.13 um of the architecture's
+first sizing. With VDD at 1.32 V and PAD at 0 V, a 0.13 um finger leaks 12.1 nA per um at
+ff and 125 C, so the 120 um planned on each pad would leak 1.45 uA against the 1 uA pad
+limit. At 0.18 um the finger bench measures at most 4.1 nA per um on the extracted
+netlists (row finger_leak_up of `make test`). `make study-review2` gives the schematic
+figures of both lengths.
 
 The guard-ring slice runs its Metal1 rails, pSD and NWell to both side edges, so two
 slices placed side by side share rails and wells. Its Activ stops half an Act.b spacing
@@ -86,6 +93,45 @@ logic check on the four finger cells.
 on it. The command then reports it under logic as having no output and no logic to
 simulate, and the original check passes it over as a cell with no device. It is still
 judged by drc, lvs (no devices, two ports), pex, lef and rebuilt.
+
+## Finger bench
+
+The finger bench (`bench/finger.sp`) runs on the extracted netlists at all five corners
+of the specification. Its post script (`bench/finger_post.py`) takes the worst leakage of
+each kind and divides each measured capacitance by a hand calculation
+(`bench/finger_hand.py`). The hand calculation reads the kit's model files and adds the
+extracted wiring capacitors on PAD, so it is a second figure from the models' own
+junction, overlap and fringe terms, never from a simulation.
+
+| Row | Figure | Bound | Worst in `make test` |
+|---|---|---|---|
+| finger_leak_down | reverse current of a down-diode finger, PAD at 1.32 V, 25 and 125 C | 350 nA | 0.79 nA |
+| finger_leak_up | current per um of an up-diode finger, VDD at 1.32 V and PAD at 0 V, 25 and 125 C | 8.3 nA/um | 4.1 nA/um |
+| finger_cap_* | 0 V capacitance, charge over a 10 mV step, over the hand figure | 0.9 to 1.1 | 0.998 to 1.005 |
+
+The 8.3 nA/um bound is the 1 uA pad limit shared over the 120 um of gated PMOS on each
+pad. The 350 nA bound is what the 1 uA leaves beside the local clamp's 0.65 uA at
+ff_hot (architecture, Circuit). You can run the bench alone with
+`signoff sim signoff/buslessclamp.toml finger --corner ff_hot`.
+
+## Faults
+
+Each fault is a patch that sign-off plants in a copy of the project, and it must turn a
+passing item into a failing one.
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| short_up_diode_channel | the up-diode fingers back at L 0.13 um, in layout and schematic | row finger_leak_up |
+
+The faults of the architecture (gate_leak_50k, overlapping_fingers, lost_via_stack and
+trigger_cap_tenth) come with the parts they test, and each has a row in
+`signoff/pending` until then.
+
+## Studies
+
+`make study-review2` runs the schematic study of the second review of the plan
+(`study/review2/`) and writes `study/review2/results.txt`. It takes about ten seconds.
+`doc/design_review.rst` gives what each case showed and what was done about it.
 
 ## Open items
 
