@@ -19,8 +19,6 @@ pub struct Tech {
     pub activ_cont_poly_space: i64,
     pub gate_endcap: i64,
     pub poly_activ_space: i64,
-    pub metal1_width: i64,
-    pub metal1_space: i64,
     pub metal1_wide_space: i64,
     pub metal1_endcap: i64,
     pub psd_nwell_enclosure: i64,
@@ -29,10 +27,8 @@ pub struct Tech {
     pub psd_nplus_space: i64,
     pub psd_nplus_nwell_space: i64,
     pub psd_width: i64,
-    pub nwell_pplus_enclosure: i64,
     pub nwell_tie_enclosure: i64,
     pub nwell_ptap_space: i64,
-    pub nwell_width: i64,
 }
 
 impl Tech {
@@ -49,8 +45,6 @@ impl Tech {
             activ_cont_poly_space: rules.nm("Cnt.f")?,
             gate_endcap: rules.nm("Gat.c")?,
             poly_activ_space: rules.nm("Gat.d")?,
-            metal1_width: rules.nm("M1.a")?,
-            metal1_space: rules.nm("M1.b")?,
             metal1_wide_space: rules.nm("M1.e")?,
             metal1_endcap: rules.nm("M1.c1")?,
             psd_nwell_enclosure: rules.nm("pSD.c")?,
@@ -59,10 +53,8 @@ impl Tech {
             psd_nplus_space: rules.nm("pSD.d")?,
             psd_nplus_nwell_space: rules.nm("pSD.d1")?,
             psd_width: rules.nm("pSD.a")?,
-            nwell_pplus_enclosure: rules.nm("NW.c")?,
             nwell_tie_enclosure: rules.nm("NW.e")?,
             nwell_ptap_space: rules.nm("NW.f")?,
-            nwell_width: rules.nm("NW.a")?,
         })
     }
 
@@ -127,6 +119,7 @@ pub fn ring_sides(inner: Rect, width: i64) -> [Rect; 4] {
 }
 
 /// A closed tap ring; returns its Metal1 sides, which carry the same outline as its Activ.
+/// No nBuLay is drawn under a well tie, so the 1 um width (NBL.a) that the kit's ntap1 needs does not apply.
 pub fn tap_ring(cell: &mut Cell, tech: &Tech, inner: Rect, width: i64, kind: TapKind) -> Vec<Rect> {
     let sides = ring_sides(inner, width);
     let mut metal = Vec::new();
@@ -145,8 +138,7 @@ pub fn tap_ring(cell: &mut Cell, tech: &Tech, inner: Rect, width: i64, kind: Tap
         metal.push(*side);
     }
     if kind == TapKind::Substrate {
-        let enclosure = tech.psd_pwell_enclosure.max((tech.psd_width - width + 1) / 2).max(0);
-        let margin = crate::geom::grid_up(enclosure.max(tech.psd_pwell_enclosure));
+        let margin = crate::geom::grid_up(tech.psd_pwell_enclosure.max((tech.psd_width - width + 1) / 2));
         for side in ring_sides(inner.grown(-margin), width + 2 * margin) {
             cell.rect(PSD, side);
         }

@@ -54,6 +54,11 @@ BV_LIMIT = 2.0
 PAD_LIMIT_NA = 1000.0
 VDD_LIMIT_UA = 10.0
 RAMP_LIMIT_UA = 100.0
+
+# typical trigger of the architecture: rppd 162.5 kOhm, cap_cmim 4.0 pF, 1.32 V in 10 us
+TRIGGER_RC_S = 162.5e3 * 4.0e-12
+RAMP_SLOPE_V_PER_S = 1.32 / 10e-6
+HAND_TOLERANCE = 0.2
 UP_WIDTH_UM = 120.0
 SHORT_NOMINAL_A = 500.0 / 1500.0
 
@@ -83,6 +88,39 @@ def corner_deck(corner, length):
     ])
 
 
+def read_log(deck, code, text):
+    """(figures, problems) of one ngspice run; any problem fails the run."""
+    problems = []
+    if code != 0:
+        problems.append(f"ngspice exit code {code}")
+    for mark in FAILURE_MARKS:
+        if mark in text:
+            problems.append(f"log contains '{mark}'")
+    values = {}
+    for match in re.finditer(rf"^figure (\w+) ({NUMBER})\s*$", text, re.MULTILINE):
+        values[match.group(1)] = float(match.group(2))
+    for name in FIGURES[deck]:
+        if name not in values:
+            problems.append(f"figure {name} missing or unparsable")
+    return values, problems
+
+
+def case1_state(peaks):
+    """Held where the local clamp's drain passes BVDSS at every corner run."""
+    over = [peak for peak in peaks if peak > BV_LIMIT]
+    return "held" if over and len(over) == len(peaks) else "partly" if over else "wrong"
+
+
+def case3_state(worst_per_um):
+    return "held" if worst_per_um > PAD_LIMIT_NA / UP_WIDTH_UM else "wrong"
+
+
+def case4_state(rail, total):
+    added = total / rail - 1
+    over = total * 1e6 > RAMP_LIMIT_UA
+    return "held" if added > 0.1 and over else "partly" if added > 0.1 or over else "wrong"
+
+
 def simulate(deck, corner, length):
     folder = BUILD / (f"{deck}_{corner}" + ("" if length == PLAN_LENGTH else "_fixed"))
     if folder.exists():
@@ -103,19 +141,7 @@ def simulate(deck, corner, length):
                               stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
     text = (folder / "ngspice.log").read_text(errors="replace")
 
-    # collect figures and faults
-    problems = []
-    if code != 0:
-        problems.append(f"ngspice exit code {code}")
-    for mark in FAILURE_MARKS:
-        if mark in text:
-            problems.append(f"log contains '{mark}'")
-    values = {}
-    for match in re.finditer(rf"^figure (\w+) ({NUMBER})\s*$", text, re.MULTILINE):
-        values[match.group(1)] = float(match.group(2))
-    for name in FIGURES[deck]:
-        if name not in values:
-            problems.append(f"figure {name} missing or unparsable")
+    values, problems = read_log(deck, code, text)
     print(f"  done {deck} at {corner}, L {length}: {'ok' if not problems else 'FAILED'}", flush=True)
     return deck, corner, length, values, problems, folder
 
@@ -260,8 +286,7 @@ def main():
                     over.append(f"{device} at {corner}")
             if abs(values["short_peak"] / SHORT_NOMINAL_A - 1) > 0.1:
                 say(f"{prefix}.source = short-circuit peak off 0.333 A by more than 10 %")
-        held = [corner for corner in corners if results[("hbm_ps", corner)]["pad_peak"] > BV_LIMIT]
-        state = "held" if len(held) == len(corners) else "partly" if held else "wrong"
+        state = case1_state([results[("hbm_ps", corner)]["pad_peak"] for corner in corners])
         verdicts.append(f"case 1: {state}, over {BV_LIMIT} V: {', '.join(over) or 'none'}")
     else:
         verdicts.append("case 1: FAILED, a run did not complete")
@@ -306,7 +331,7 @@ def main():
             if values[f"vdd_0v_{temp}"] * 1e6 > VDD_LIMIT_UA:
                 over_vdd.append(f"{corner} {temp}")
     if leak_ok:
-        state = "held" if worst_up > 8.3 else "wrong"
+        state = case3_state(worst_up)
         verdicts.append(f"case 3: {state}, worst PMOS {worst_up:.3g} nA/um; pad over 1 uA: "
                         f"{', '.join(over_pad) or 'none'}; VDD over 10 uA: {', '.join(over_vdd) or 'none'}")
     else:
@@ -327,10 +352,20 @@ def main():
             figure(f"{prefix}.all_clamps_peak", values["total_peak"] * 1e6, "uA")
             figure(f"{prefix}.trig_peak", values["trig_peak"] * 1e3, "mV")
             figure(f"{prefix}.pad_lag_peak", values["pad_lag"] * 1e3, "mV")
+
+        # compare the typical trigger with slope times RC
+        hand = RAMP_SLOPE_V_PER_S * TRIGGER_RC_S
+        simulated = results[("ramp", "tt")]["trig_peak"]
+        figure("ramp.tt.trig_hand", hand * 1e3, "mV")
+        if abs(simulated / hand - 1) > HAND_TOLERANCE:
+            say(f"ramp.tt.trig_check = FAILED, {simulated * 1e3:.4g} mV is not within "
+                f"{HAND_TOLERANCE:.0%} of slope times RC")
+            failures.append(("ramp hand check", "tt", ["trigger off the hand figure"], BUILD))
+        else:
+            say(f"ramp.tt.trig_check = within {HAND_TOLERANCE:.0%} of slope times RC")
         hot = results[("ramp", "ff_hot")]
         added = hot["total_peak"] / hot["rail_peak"] - 1
-        over = hot["total_peak"] * 1e6 > RAMP_LIMIT_UA
-        state = "held" if added > 0.1 and over else "partly" if added > 0.1 or over else "wrong"
+        state = case4_state(hot["rail_peak"], hot["total_peak"])
         verdicts.append(f"case 4: {state}, at ff_hot the local clamps add {added * 100:.0f} % and the sum is "
                         f"{hot['total_peak'] * 1e6:.1f} uA against {RAMP_LIMIT_UA:g} uA "
                         f"(claimed 85 and 102 uA)")
