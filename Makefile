@@ -10,7 +10,7 @@ STAGE := tools/stage
 BCGEN := generator/target/release/bcgen
 SOURCES := generator/Cargo.toml generator/Cargo.lock $(wildcard generator/src/*.rs)
 
-.PHONY: all cells lef test test-generator test-benches signoff pending study-review2 clean
+.PHONY: all cells lef test test-generator test-benches signoff pending study-review2 study-change-l018 clean
 
 all: cells
 
@@ -46,6 +46,9 @@ signoff:
 
 study-review2:
 	$(PYTHON) study/review2/run.py
+
+study-change-l018:
+	$(PYTHON) study/change_l018/run.py
 
 clean:
 	rm -rf build

@@ -173,3 +173,74 @@ peaks at 0.320 A into a short with a 3.2 ns rise.
 
 At L 0.18 um the PS zap changes little: PADP peaks at 2.67 V (tt) and 2.75 V
 (ss_cold) against 2.66 V and 2.75 V at 0.13 um, and the ramp sum is unchanged.
+
+Review of the up-diode channel length
+-------------------------------------
+
+The fix of the second review's case 3 changes the architecture's sizing: the
+gated PMOS of the pad-to-VDD diode is drawn at L 0.18 um instead of 0.13 um.
+One reviewer who had no part in the design or in the change reviewed it, with
+the specification, the architecture, the second review study and the change
+alone. The reviewer hunted for failures in ordinary operation, in zaps and
+leakage states at all five corners, and in the budgets, with schematic runs
+at both lengths. You can repeat them with ``make study-change-l018``, which
+writes ``study/change_l018/results.txt`` in about three minutes. That run ends
+with a non-zero exit, because four zaps at 125 C stall (finding 2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Cause
+     - Outcome
+   * - 1
+     - A 500 V PS zap puts 2.926 V on PADP at ss with L 0.13 um and 2.936 V
+       with L 0.18 um, past the 2.85 V window. The change adds 12 mV at tt,
+       24 mV at ff_hot and 7 mV at ss_cold.
+     - high
+     - Not the change. VDD is already 1.70 V at the peak at ss, and the PMOS
+       junction adds about 1.23 V. The longer channel moves current from the
+       PMOS channel to its junction, and the PMOS total stays at 287 mA.
+     - Open as plan:review_l018:ps_ss. The sizing study of step 2 must run the
+       PS zap at ss and ff_hot and recover about 90 mV. L 0.18 um is kept,
+       because L 0.13 um fails the pad leakage limit by 45 %.
+   * - 2
+     - The stock dantenna stalls the PS, PD and ND zaps at 125 C (ss and
+       ff_hot) within the first nanosecond, with the gear method, gmin and
+       tolerance options tried.
+     - medium
+     - Not the change. The dantenna model is fitted for reverse bias only.
+     - Open as plan:review_l018:stall. The hbm bench counts such a run as a
+       failing item (its pending row).
+   * - 3
+     - In an ND zap PADP falls 2.91 V (ff) to 3.32 V (ss) below VDD, and the
+       gated PMOS sees that voltage from drain to gate. Against VSS the peak is
+       about 1.4 to 1.6 V.
+     - high
+     - Not the change (the figures agree to four digits at both lengths). The
+       path is the rail clamp in series with the local clamp's drain junction.
+     - Open as plan:review_l018:nd_vdd. The hbm bench must state which node
+       each peak is taken against.
+   * - 4
+     - With PAD at 1.2 V and VDD at 1.08 V (ss) the pad draws 445 nA at
+       L 0.18 um against 319 nA at 0.13 um.
+     - low
+     - The change. With a small source-to-drain voltage the longer channel
+       conducts more.
+     - Open as plan:review_l018:pad_above. No row bounds this state yet.
+   * - 5
+     - At ss the largest pad capacitance over 0 to 1.32 V rises from 155.4 fF
+       to 162.3 fF, all of it at PAD 1.32 V with VDD 1.08 V.
+     - low
+     - The change, through the PMOS with PAD above VDD.
+     - The cap bench must state its VDD (its pending row).
+
+The reviewer found no failure in the PD zap (at most 1.29 V on PADP), the NS
+zap (at most 1.75 V), leakage at every corner (473 nA on the pad with PAD low
+and 693 nA with PAD high, 7.84 uA on VDD), the 0 V capacitance and the local
+clamp's signal current. The ramps, hbm_vdd, the edge row, the kit-pad and
+dual-diode arrangements, wiring, snapback and mismatch were not part of this
+review.

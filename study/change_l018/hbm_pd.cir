@@ -1,12 +1,13 @@
 * bc_rx_pair PD zap on PADP
 .include corner.inc
 .include pair.spice
+.include down.inc
 
 * ground VDD and let VSS float on its decoupling
 xpadp padp trig vdd vss pad_devices
 xpadn padn trig vdd vss pad_devices
-xdownp vss padp dantenna w=2u l=2u
-xdownn vss padn dantenna w=2u l=2u
+xdownp vss padp down_diode
+xdownn vss padn down_diode
 xrail vdd trig vss rail_clamp
 vground vdd 0 0
 cdecouple vss vdd 100p
@@ -19,38 +20,37 @@ rhbm series padp 1.5k
 
 .control
 set num_threads=1
-save all @n.xpadp.xup.nsg13_lv_pmos[ids] @n.xpadp.xclamp.nsg13_lv_nmos[ids] @n.xrail.xclamp.nsg13_lv_nmos[ids]
+save all @n.xpadp.xup.nsg13_lv_pmos[ids]
 
-* run 2 us in at least 20000 steps
+* run 2 us in at least 20000 steps and stop a stalled run at 30000
 let steps = 20000
 let tstop = 2u
 let tstep = tstop/steps
+stop after 30000
 tran $&tstep $&tstop 0 $&tstep uic
+let end_time = time[length(time) - 1]
 
 * find the peaks
 let pad_peak = vecmax(v(padp))
 let at_pad_peak = v(padp) ge pad_peak
 let pad_peak_time = vecmax(time * at_pad_peak)
 let vss_peak = vecmax(abs(v(vss)))
-let trig_peak = vecmax(abs(v(trig) - v(vss)))
 let clamp_vds = vecmax(v(padp) - v(vss))
 let up_current = vecmax(abs(v.xpadp.vup#branch))
 let up_channel = vecmax(abs(@n.xpadp.xup.nsg13_lv_pmos[ids]))
-let up_current_at_peak = vecmax(abs(v.xpadp.vup#branch) * at_pad_peak)
 let up_channel_at_peak = vecmax(abs(@n.xpadp.xup.nsg13_lv_pmos[ids]) * at_pad_peak)
 let clamp_current = vecmax(abs(v.xpadp.vclamp#branch))
 let rail_current = vecmax(abs(v.xrail.vdrain#branch))
 let source_peak = vecmax(abs(i(lhbm)))
 
 * print the figures
+echo "figure end_time $&end_time"
 echo "figure pad_peak $&pad_peak"
 echo "figure pad_peak_time $&pad_peak_time"
 echo "figure vss_peak $&vss_peak"
-echo "figure trig_peak $&trig_peak"
 echo "figure clamp_vds $&clamp_vds"
 echo "figure up_current $&up_current"
 echo "figure up_channel $&up_channel"
-echo "figure up_current_at_peak $&up_current_at_peak"
 echo "figure up_channel_at_peak $&up_channel_at_peak"
 echo "figure clamp_current $&clamp_current"
 echo "figure rail_current $&rail_current"

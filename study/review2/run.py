@@ -3,17 +3,18 @@
 
 import os
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from ngspice_common import (KIT, NUMBER, SHORT_NOMINAL_A, UP_WIDTH_UM, corner_libraries, lines,  # noqa: E402
+                            missing_tools, read_figures, run_ngspice, say)
 
 STUDY = Path(__file__).resolve().parent
 ROOT = STUDY.parents[1]
 BUILD = ROOT / "build" / "study" / "review2"
 RESULTS = STUDY / "results.txt"
-KIT = "ihp-sg13g2"
 WORKERS = 3
 
 CORNERS = {
@@ -44,11 +45,9 @@ FIGURES = {
     "ramp": ["rail_peak", "local_peak", "total_peak", "trig_peak", "pad_lag"],
 }
 
-# ngspice -b exits 0 after an aborted analysis, so its log is searched too
 FAILURE_MARKS = ["Timestep too small", "simulation(s) aborted", "no such vector", "failed!",
                  "fatal error", "Error:", "could not", "not found"]
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 BV_LIMIT = 2.0
 PAD_LIMIT_NA = 1000.0
@@ -59,15 +58,6 @@ RAMP_LIMIT_UA = 100.0
 TRIGGER_RC_S = 162.5e3 * 4.0e-12
 RAMP_SLOPE_V_PER_S = 1.32 / 10e-6
 HAND_TOLERANCE = 0.2
-UP_WIDTH_UM = 120.0
-SHORT_NOMINAL_A = 500.0 / 1500.0
-
-lines = []
-
-
-def say(text=""):
-    print(text, flush=True)
-    lines.append(text)
 
 
 def figure(name, value, unit=""):
@@ -79,30 +69,14 @@ def corner_deck(corner, length):
     return "\n".join([
         f"* corner {corner}",
         f".param up_length={length}",
-        f".lib cornerMOSlv.lib {setting['mos']}",
-        f".lib cornerRES.lib {setting['res']}",
-        f".lib cornerCAP.lib {setting['cap']}",
-        f".lib cornerDIO.lib {setting['dio']}",
-        f".temp {setting['temp']}",
+        *corner_libraries(setting),
         "",
     ])
 
 
 def read_log(deck, code, text):
     """(figures, problems) of one ngspice run; any problem fails the run."""
-    problems = []
-    if code != 0:
-        problems.append(f"ngspice exit code {code}")
-    for mark in FAILURE_MARKS:
-        if mark in text:
-            problems.append(f"log contains '{mark}'")
-    values = {}
-    for match in re.finditer(rf"^figure (\w+) ({NUMBER})\s*$", text, re.MULTILINE):
-        values[match.group(1)] = float(match.group(2))
-    for name in FIGURES[deck]:
-        if name not in values:
-            problems.append(f"figure {name} missing or unparsable")
-    return values, problems
+    return read_figures(text, code, FIGURES[deck], FAILURE_MARKS)
 
 
 def case1_state(peaks):
@@ -123,23 +97,10 @@ def case4_state(rail, total):
 
 def simulate(deck, corner, length):
     folder = BUILD / (f"{deck}_{corner}" + ("" if length == PLAN_LENGTH else "_fixed"))
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-
-    # lay out the run folder
-    kit_root = Path(os.environ["PDK_ROOT"])
-    shutil.copy(kit_root / KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    shutil.copy(STUDY / f"{deck}.cir", folder / f"{deck}.cir")
-    shutil.copy(STUDY / "pair.spice", folder / "pair.spice")
-    (folder / "corner.inc").write_text(corner_deck(corner, length))
-
-    # run one single-threaded ngspice
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    with open(folder / "ngspice.log", "w") as log:
-        code = subprocess.run(["ngspice", "-b", f"{deck}.cir"], cwd=folder, env=environment,
-                              stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
-    text = (folder / "ngspice.log").read_text(errors="replace")
+    code, text = run_ngspice(folder, STUDY / f"{deck}.cir", {
+        "pair.spice": STUDY / "pair.spice",
+        "corner.inc": corner_deck(corner, length),
+    })
 
     values, problems = read_log(deck, code, text)
     print(f"  done {deck} at {corner}, L {length}: {'ok' if not problems else 'FAILED'}", flush=True)
@@ -220,11 +181,7 @@ def report_lef():
 
 
 def main():
-    if "PDK_ROOT" not in os.environ:
-        print("PDK_ROOT is not set", file=sys.stderr)
-        return 1
-    if shutil.which("ngspice") is None:
-        print("ngspice is not on PATH", file=sys.stderr)
+    if missing_tools():
         return 1
 
     # run every deck

@@ -1,0 +1,91 @@
+# Study runner helpers
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# gated PMOS on each pad, and the HBM source's ideal peak into a short
+UP_WIDTH_UM = 120.0
+SHORT_NOMINAL_A = 500.0 / 1500.0
+
+lines = []
+
+
+def say(text=""):
+    """Prints a line of the report and keeps it for the results file."""
+    print(text, flush=True)
+    lines.append(text)
+
+
+def read_figures(text, code, wanted, marks):
+    """(figures, problems) of one batch run that echoes 'figure NAME VALUE' lines; any problem fails the run."""
+    problems = []
+    if code != 0:
+        problems.append(f"ngspice exit code {code}")
+
+    # ngspice -b exits 0 after an aborted analysis, so its log is searched too
+    for mark in marks:
+        if mark in text:
+            problems.append(f"log contains '{mark}'")
+
+    values = {}
+    for match in re.finditer(rf"^figure (\w+) ({NUMBER})\s*$", text, re.MULTILINE):
+        values[match.group(1)] = float(match.group(2))
+    for name in wanted:
+        if name not in values:
+            problems.append(f"figure {name} missing or unparsable")
+    return values, problems
+
+
+def corner_libraries(setting):
+    """The kit's corner sections and temperature of one corner, as deck lines."""
+    return [
+        f".lib cornerMOSlv.lib {setting['mos']}",
+        f".lib cornerRES.lib {setting['res']}",
+        f".lib cornerCAP.lib {setting['cap']}",
+        f".lib cornerDIO.lib {setting['dio']}",
+        f".temp {setting['temp']}",
+    ]
+
+
+def run_ngspice(folder, deck, files):
+    """Runs one single-threaded ngspice on `deck` in a fresh folder; returns (exit code, log text).
+
+    `files` maps a name in the folder to a source path or to the text to write there."""
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+
+    # lay out the run folder
+    kit_root = Path(os.environ["PDK_ROOT"])
+    shutil.copy(kit_root / KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    shutil.copy(deck, folder / deck.name)
+    for name, content in files.items():
+        if isinstance(content, Path):
+            shutil.copy(content, folder / name)
+        else:
+            (folder / name).write_text(content)
+
+    # run it on one thread
+    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    with open(folder / "ngspice.log", "w") as log:
+        code = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                              stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
+    return code, (folder / "ngspice.log").read_text(errors="replace")
+
+
+def missing_tools():
+    """Prints and returns what a study needs and this machine lacks."""
+    missing = [] if "PDK_ROOT" in os.environ else ["PDK_ROOT is not set"]
+    if shutil.which("ngspice") is None:
+        missing.append("ngspice is not on PATH")
+    for line in missing:
+        print(line, file=sys.stderr)
+    return missing

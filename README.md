@@ -131,7 +131,10 @@ trigger_cap_tenth) come with the parts they test, and each has a row in
 
 `make study-review2` runs the schematic study of the second review of the plan
 (`study/review2/`) and writes `study/review2/results.txt`. It takes about ten seconds.
-`doc/design_review.rst` gives what each case showed and what was done about it.
+`make study-change-l018` runs the review of the up-diode channel length
+(`study/change_l018/`) in about three minutes. It exits non-zero, because four zaps at
+125 C stall on the stock dantenna model, and it lists them. `doc/design_review.rst` gives
+what each case and finding showed and what was done about it.
 
 ## Open items
 
