@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from ngspice_common import (KIT, NUMBER, SHORT_NOMINAL_A, UP_WIDTH_UM, corner_libraries, lines,  # noqa: E402
+from ngspice_common import (NUMBER, SHORT_NOMINAL_A, UP_WIDTH_UM, corner_libraries, lines,  # noqa: E402
                             missing_tools, read_figures, run_ngspice, say)
 
 STUDY = Path(__file__).resolve().parent
