@@ -14,6 +14,7 @@ CASES = ROOT / "tests" / "cases" / "review2"
 
 def hbm_log(**changes):
     values = {name: 1.0 for name in run.FIGURES["hbm_ps"]}
+    values["end_time"] = run.TSTOP["hbm_ps"]
     values.update(changes)
     return "\n".join(f"figure {name} {value}" for name, value in values.items())
 
@@ -76,3 +77,10 @@ def test_the_lef_reader_finds_rails_and_edges():
 
 def test_the_lef_reader_refuses_a_missing_macro():
     assert run.read_macro(CASES / "ring.lef", "sg13g2_Filler200") is None
+
+
+def test_a_zap_stopped_by_its_point_limit_fails():
+    _, problems = run.read_log("hbm_ps", 0, hbm_log(end_time=run.TSTOP["hbm_ps"] * 0.999))
+    assert problems == []
+    _, problems = run.read_log("hbm_ps", 0, hbm_log(end_time=run.TSTOP["hbm_ps"] * 0.9989))
+    assert any("stalled" in problem for problem in problems)

@@ -23,11 +23,13 @@ rshort short_series 0 1.5k
 .control
 set num_threads=1
 
-* run 2 us in at least 20000 steps
+* run 2 us in at least 20000 steps and stop a stalled run at 30000
 let steps = 20000
 let tstop = 2u
 let tstep = tstop/steps
+stop after 30000
 tran $&tstep $&tstop 0 $&tstep uic
+let end_time = time[length(time) - 1]
 
 * find the peaks
 let pad_peak = vecmax(abs(v(padp)))
@@ -52,6 +54,7 @@ meas tran short_t90 when i(lshort)=$&short_90 rise=1
 let short_rise = short_t90 - short_t10
 
 * print the figures
+echo "figure end_time $&end_time"
 echo "figure pad_peak $&pad_peak"
 echo "figure padn_peak $&padn_peak"
 echo "figure vdd_peak $&vdd_peak"

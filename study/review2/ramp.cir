@@ -18,11 +18,13 @@ vdd vdd 0 pwl(0 0 10u 1.32)
 set num_threads=1
 save all @n.xrail.xclamp.nsg13_lv_nmos[ids] @n.xpadp.xclamp.nsg13_lv_nmos[ids] @n.xpadn.xclamp.nsg13_lv_nmos[ids]
 
-* run 12 us in at least 12000 steps
+* run 12 us in at least 12000 steps and stop a stalled run at 18000
 let steps = 12000
 let tstop = 12u
 let tstep = tstop/steps
+stop after 18000
 tran $&tstep $&tstop 0 $&tstep
+let end_time = time[length(time) - 1]
 
 * sum the channel currents
 let rail = @n.xrail.xclamp.nsg13_lv_nmos[ids]
@@ -35,6 +37,7 @@ let total_peak = vecmax(total)
 let trig_peak = vecmax(v(trig))
 let pad_lag = vecmax(abs(v(vdd) - v(padp)))
 * print the figures
+echo "figure end_time $&end_time"
 echo "figure rail_peak $&rail_peak"
 echo "figure local_peak $&local_peak"
 echo "figure total_peak $&total_peak"

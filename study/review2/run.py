@@ -36,13 +36,13 @@ RUNS += [("hbm_ps", corner, FIXED_LENGTH) for corner in ("tt", "ss_cold")]
 RUNS += [("leak", "ff_hot", FIXED_LENGTH), ("ramp", "ff_hot", FIXED_LENGTH)]
 
 FIGURES = {
-    "hbm_ps": ["pad_peak", "padn_peak", "vdd_peak", "vdd_peak_time", "vdd_at_pad_peak", "vdd_end",
+    "hbm_ps": ["end_time", "pad_peak", "padn_peak", "vdd_peak", "vdd_peak_time", "vdd_at_pad_peak", "vdd_end",
                "trig_peak", "up_p_vds", "up_n_vds", "clamp_p_current", "up_p_current",
                "rail_current", "short_peak", "short_rise"],
     "leak": ["pad_0v_25c", "pad_0v_125c", "up_0v_25c", "up_0v_125c", "vdd_0v_25c", "vdd_0v_125c",
              "pad_1v32_25c", "pad_1v32_125c", "clamp_1v32_25c", "clamp_1v32_125c",
              "diode_1v32_25c", "diode_1v32_125c"],
-    "ramp": ["rail_peak", "local_peak", "total_peak", "trig_peak", "pad_lag"],
+    "ramp": ["end_time", "rail_peak", "local_peak", "total_peak", "trig_peak", "pad_lag"],
 }
 
 FAILURE_MARKS = ["Timestep too small", "simulation(s) aborted", "no such vector", "failed!",
@@ -74,9 +74,16 @@ def corner_deck(corner, length):
     ])
 
 
+# transient length of each deck, to tell a finished run from one stopped by its point limit
+TSTOP = {"hbm_ps": 2e-6, "ramp": 12e-6}
+
+
 def read_log(deck, code, text):
     """(figures, problems) of one ngspice run; any problem fails the run."""
-    return read_figures(text, code, FIGURES[deck], FAILURE_MARKS)
+    values, problems = read_figures(text, code, FIGURES[deck], FAILURE_MARKS)
+    if deck in TSTOP and "end_time" in values and values["end_time"] < TSTOP[deck] * 0.999:
+        problems.append(f"stalled at {values['end_time'] * 1e9:.3g} ns of {TSTOP[deck] * 1e9:g} ns")
+    return values, problems
 
 
 def case1_state(peaks):
