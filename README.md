@@ -18,8 +18,8 @@ sign-off command, on your `PATH`. From the root of a clone:
     make
     make test
 
-`make` builds every cell's GDS and LEF into `build/`. `make test` runs the generator's
-tests and the bench tests, prints the open items of `signoff/pending`, and then runs
+`make` builds every cell's GDS and LEF into `build/`. `make test` runs the project's own
+tests (generator, bench scripts and study runners), prints the open items of `signoff/pending`, and then runs
 `signoff run signoff/buslessclamp.toml` whole. It fails when that fails.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
