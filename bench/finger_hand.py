@@ -407,7 +407,7 @@ def wiring_cap(line, pad, where):
 
 def device_of(line, where):
     letter = line[0].lower()
-    if letter in "cr":
+    if letter == "r":
         return None
     if letter not in "xmd":
         raise HandError(f"{where}: cannot use '{line}'")
