@@ -11,6 +11,15 @@ KIT = "ihp-sg13g2"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
+# kit sections, temperature and supply of the specification's corners
+CORNERS = {
+    "tt": {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "dio": "dio_tt", "temp": 25, "vdd": 1.2},
+    "ss": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "dio": "dio_ss", "temp": 125, "vdd": 1.08},
+    "ff": {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs", "dio": "dio_ff", "temp": -40, "vdd": 1.32},
+    "ff_hot": {"mos": "mos_ff", "res": "res_wcs", "cap": "cap_wcs", "dio": "dio_ff", "temp": 125, "vdd": 1.32},
+    "ss_cold": {"mos": "mos_ss", "res": "res_bcs", "cap": "cap_bcs", "dio": "dio_ss", "temp": -40, "vdd": 1.08},
+}
+
 # gated PMOS on each pad, and the HBM source's ideal peak into a short
 UP_WIDTH_UM = 120.0
 SHORT_NOMINAL_A = 500.0 / 1500.0

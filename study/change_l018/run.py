@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from ngspice_common import (NUMBER, SHORT_NOMINAL_A, UP_WIDTH_UM, corner_libraries, lines,  # noqa: E402
+from ngspice_common import (CORNERS, NUMBER, SHORT_NOMINAL_A, UP_WIDTH_UM, corner_libraries, lines,  # noqa: E402
                             missing_tools, read_figures, run_ngspice, say)
 
 STUDY = Path(__file__).resolve().parent
@@ -17,13 +17,6 @@ BUILD = STUDY.parents[1] / "build" / "study" / "change_l018"
 RESULTS = STUDY / "results.txt"
 WORKERS = 3
 
-CORNERS = {
-    "tt": {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "dio": "dio_tt", "temp": 25, "vdd": 1.2},
-    "ss": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "dio": "dio_ss", "temp": 125, "vdd": 1.08},
-    "ff": {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs", "dio": "dio_ff", "temp": -40, "vdd": 1.32},
-    "ff_hot": {"mos": "mos_ff", "res": "res_wcs", "cap": "cap_wcs", "dio": "dio_ff", "temp": 125, "vdd": 1.32},
-    "ss_cold": {"mos": "mos_ss", "res": "res_bcs", "cap": "cap_bcs", "dio": "dio_ss", "temp": -40, "vdd": 1.08},
-}
 LENGTHS = ["0.13u", "0.18u"]
 ZAPS = ["hbm_ps", "hbm_pd", "hbm_nd", "hbm_ns"]
 COOL = ["tt", "ff", "ss_cold"]
