@@ -10,7 +10,7 @@ STAGE := tools/stage
 BCGEN := generator/target/release/bcgen
 SOURCES := generator/Cargo.toml generator/Cargo.lock $(wildcard generator/src/*.rs)
 
-.PHONY: all cells lef test test-generator test-benches signoff pending study-review2 study-change-l018 clean
+.PHONY: all cells lef test test-generator test-benches signoff pending study-review2 study-change-l018 study-sizing clean
 
 all: cells
 
@@ -49,6 +49,9 @@ study-review2:
 
 study-change-l018:
 	$(PYTHON) study/change_l018/run.py
+
+study-sizing:
+	$(PYTHON) study/sizing/run.py
 
 clean:
 	rm -rf build

@@ -244,3 +244,200 @@ and 693 nA with PAD high, 7.84 uA on VDD), the 0 V capacitance and the local
 clamp's signal current. The ramps, hbm_vdd, the edge row, the kit-pad and
 dual-diode arrangements, wiring, snapback and mismatch were not part of this
 review.
+
+Third version of the architecture
+---------------------------------
+
+The third version of the plan adds TRIGB, the VDD-to-pad clamp, the two stress
+rows and the pad ring's rails through the macro. It was reviewed by one
+reviewer who had no part in it, with the requirements, the plan and the locked
+specification alone. The copies of the locked limits in ``signoff/`` were
+renewed with it, so the rows hbm_oxide and hbm_off_bv now stand in
+``signoff/pending`` until the hbm bench exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V3-1
+     - With the ring's wiring the PS peak at ss is 2.850 V with 0.2 Ohm and
+       2.900 V with 0.35 Ohm in series, against 2.79 V with none.
+     - high
+     - The macro carries iovss and iovdd on Metal5 and up, the VDD and VSS
+       straps use Metal2 to Metal4, and the sizing study runs with lumped
+       wiring from the floorplan and with the finger geometry that the cells
+       draw.
+     - The sizing study (``make study-sizing``). With the even floorplan the
+       v3 starting point peaks at 2.903 V at ss. The drawn sizing, with 24
+       PMOS fingers of 5 um, peaks at 2.759 V in the models, a margin that is
+       not credited (review of the sizing, finding 1), so the row stays open.
+       The slice model that must hold the wiring to that floorplan is step 4.
+   * - V3-2
+     - The macro had no PAD port on the core edge, so the receiver could not
+       be routed to it, and the route adds capacitance.
+     - medium
+     - PADP and PADN get the core-edge port, and the receiver gate sits at the
+       far end of the route in the hbm bench.
+     - In part. The sizing study puts the receiver gate at the far end of a
+       177 um Metal2 route with its resistance and area capacitance, and the
+       cap runs include the route. The port itself comes with bc_rx_pair in
+       step 5 (its pending row).
+   * - V3-3
+     - The kit pad biased at 3.3 V during a zap peaks at 8.2 V, because the
+       bias source takes the zap current.
+     - low
+     - iovdd is unpowered in the hbm bench, with the decoupling of VDD.
+     - Not built yet. The kit pad is run in the hbm bench of step 6. The sizing
+       study biases the kit pad's iovdd at 3.3 V in its cap runs only.
+
+Sizing study
+------------
+
+Step 2 of the order of work is the sizing study in ``study/sizing/``. It runs
+every electrical row of the specification at all five corners on schematic
+netlists, except the comparisons with the kit pad and dual-diode arrangements
+(step 6). It covers the architecture's five candidates and five variants of v3
+(without wiring, three PMOS geometries and a longer RC), with the wiring of the
+even floorplan lumped into each path and the receiver gate at the far end of
+the PAD route. You can repeat it with ``make study-sizing``, which writes
+``study/sizing/results.txt`` in about 15 minutes. Every figure in this section
+comes from that file, and those of the review below from the reviewer's runs.
+
+Each kind of figure is compared once with a second calculation: the source
+peak into a short with 500 V over 1.5 kOhm, the rail clamp's leakage in the
+macro with the device alone, the trigger on the 10 us ramp with slope times
+RC, the local clamp's signal peak with a DC run at the same bias, the 10 MHz
+capacitance with charge over a 10 mV step, and one zap's stress table with the
+same table computed in Python from the waveforms. All six agree within their
+stated tolerance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - Question
+     - What the study showed
+     - Outcome
+   * - Does the v3 starting point meet the rows with wiring?
+     - No. PS peaks at 2.903 V at ss and the PADP PMOS sees 2.892 V from gate
+       to drain, against 2.802 V without wiring.
+     - The PMOS is drawn as one device of 24 fingers of 5 um with shared
+       drains, which lowers the largest pad capacitance from 0.67 to 0.53 of
+       the kit pad's. Its lower PS peak (2.759 V) is not credited (review of
+       the sizing, finding 1). Pad leakage with PAD low rises from 890 nA to
+       910 nA at ff_hot. Rows plan:cell:bc_up_diode_trigb and
+       plan:sizing:junction_model in ``signoff/pending``.
+   * - Does the VDD-to-pad clamp answer the ND zap (review of L 0.18 um,
+       finding 3)?
+     - Yes, in the models. ND against VDD falls from 3.442 V (v2) to 2.768 V
+       at ss.
+     - The finding's row now waits for the hbm bench to state its reference
+       node. The ND margin rests on the local clamp's drain junction, so it is
+       part of plan:sizing:junction_model too.
+   * - Does the drawn sizing meet hbm_off_bv?
+     - No candidate does. In a PS zap at ss_cold TRIG falls below 0.43 V at
+       about 860 ns, while PADP still sits near 2.1 V on the 100 pF that holds
+       VDD near 1.57 V, so the off local clamp sees 1.06 times BVDSSN013.
+     - Open as plan:sizing:off_bv. A 20 % longer RC with a 400 um rail clamp
+       (v3_ng24_rc) reaches 0.99 but draws 121 uA on the 10 us ramp and
+       peaks at 2.895 V (PS) and 2.870 V (ND) at ss.
+   * - Do the stretch rows close?
+     - No. The 1 us ramp draws about 90 mA at ff_hot, and the best pad
+       capacitance is 0.53 of the kit pad's.
+     - Printed on every run, as the specification asks.
+   * - Does the stock dantenna run?
+     - It stalls on a fine time step. With a 10 ns output step and trtol 50,
+       most stock zaps finish and peak at most 15 mV above the runs without
+       it. 38 stock zaps still stall or reach their point limit.
+     - The zap figures come from runs without the dantenna. The stalls stay
+       open as plan:review_l018:stall.
+
+Review of the sizing
+--------------------
+
+The sizing study replaces the architecture's PMOS geometry and sets a wiring
+budget, so it was reviewed by one reviewer who had no part in it, with the
+locked specification, the architecture and the study alone. The reviewer ran
+18 ngspice cases, of which four did not load their models, on the study's own
+decks and on single devices. The findings below give the reviewer's figures,
+which came from the first floorplan (before finding 6 was fixed).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 27 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Cause
+     - Outcome
+   * - 1
+     - The 24-finger PMOS's lower PS peak is not geometry. With the drain
+       area and perimeter held at the 24-finger values, the forward current at
+       PAD 2.7 V and VDD 1.5 V is 0.140, 0.252, 0.458 and 0.841 A for 6, 12,
+       24 and 48 fingers, and PS at ss is 2.907 V with 12 shared-drain
+       fingers of 10 um.
+     - high
+     - Above its current limit (1.655 mA a finger at ss) the PSP drain
+       junction is a straight line of about 20.4 Ohm a finger, whatever its
+       area.
+     - Held. The study now has the junction table, which repeats the figures,
+       and the candidate v3_ng12. The 24 fingers are still drawn, for their
+       capacitance, but the PS, ND and oxide rows are not credited with the
+       finger count. Open as plan:sizing:junction_model until a forward
+       model of the drawn junction, with its well resistance to the ntap,
+       exists.
+   * - 2
+     - The ND margin rests on the same effect in the local clamp's drain
+       junction. Nine fingers instead of five move ND at ss from 2.756 V to
+       2.688 V.
+     - medium
+     - As finding 1.
+     - Part of plan:sizing:junction_model. The pad clamp's finger count must
+       not be chosen by it.
+   * - 3
+     - hbm_off_bv fails at 1.060. TRIG reaches 0.43 V at 857.8 ns of a PS zap
+       at ss_cold, with the pad side at 2.120 V and VDD at 1.566 V.
+     - medium
+     - The rail clamp lets go while the source still delivers charge, and
+       VDD on its 100 pF keeps the pad up.
+     - Held, as the study found (plan:sizing:off_bv). The reviewer proposes a
+       keeper on TRIG that the VDD level releases. That is no longer a plain
+       GCNMOS, which the architecture chose (first review, R1), so it waits
+       for a change of the architecture.
+   * - 4
+     - bc_up_diode_s and bc_up_diode_l are single fingers. Drawn or extracted
+       as m = 24 instead of 24 fingers, the capacitance returns to 189.9 fF
+       at ss (v3_m24).
+     - medium
+     - The plan's cells predate the choice.
+     - Part of plan:cell:bc_up_diode_trigb: a multi-finger cell with shared
+       drains, whose extracted netlist must show one device of 24 fingers.
+   * - 5
+     - Pad leakage at ff_hot is 910.2 nA with 5 um fingers against 889.7 nA
+       with 10 um fingers.
+     - low
+     - The narrower finger leaks more, not the shared drain.
+     - Accepted, 9 % under the 1 uA limit. The leak bench on the extracted
+       pad slice of step 5 must hold it.
+   * - 6
+     - The first floorplan placed 600 TopVia2 cuts where PAD's TopMetal2 has
+       room for about 35, and counted no cut at the straps' rail end.
+     - low
+     - The floorplan took one cut count for every level.
+     - Fixed. The floorplan now takes 70 cuts at TopVia2 and TopVia1, two
+       rows of 35 at the TopVia2 pitch across the 70 um pad pin below the
+       iovss rail at y 7 um, and one more level of cuts at the rail end. PS at ss moved from 2.744 V to
+       2.759 V for v3_ng24, and the pad stack is 0.222 Ohm at ss.
+
+The reviewer reproduced PS at ss (2.744 V), pad leakage at ff_hot (910.2 nA),
+the hbm_off_bv drain-source voltage (2.120 V) and the wiring table, and found
+the decks' nodes, senses, edge measure and the on and off test of the stress
+table sound. The other zaps, the ramps, the signal, edge and capacitance rows,
+the stock variant, v3_ng24_rc, the floorplan's area and the routing of TRIG
+and TRIGB were not part of this review.

@@ -1,0 +1,253 @@
+# Sizing study runner
+
+import importlib.util
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "study" / "sizing"))
+SPEC = importlib.util.spec_from_file_location("sizing_run", ROOT / "study" / "sizing" / "run.py")
+run = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(run)
+import floorplan  # noqa: E402
+
+V3 = run.CANDIDATES["v3"]
+V2 = run.CANDIDATES["v2"]
+
+
+def zap_log(deck="hbm_ps", candidate=V3, **changes):
+    values = {name: 1.0 for name in run.FIGURES[deck] + run.stress_figures(candidate)}
+    values["end_time"] = run.ZAP_TSTOP
+    if deck == "hbm_vdd":
+        values["edge_time"] = 1.5e-9
+    values.update(changes)
+    return "\n".join(f"figure {name} {value}" for name, value in values.items())
+
+
+def cap_log(values, biases=None):
+    return "\n".join(f"point {bias} {value}" for bias, value in zip(biases or run.CAP_BIASES, values))
+
+
+def stress_values(candidate, **changes):
+    values = {name: 0.5 for name in run.stress_figures(candidate)}
+    values.update(changes)
+    return values
+
+
+# reading the logs
+
+def test_a_finished_zap_passes():
+    values, problems = run.read_log("hbm_ps", 0, zap_log(protected_peak=2.9), V3)
+    assert problems == []
+    assert values["protected_peak"] == 2.9
+
+
+def test_a_zap_counts_as_finished_only_up_to_its_end():
+    _, problems = run.read_log("hbm_ps", 0, zap_log(end_time=run.ZAP_TSTOP * 0.999), V3)
+    assert problems == []
+    _, problems = run.read_log("hbm_ps", 0, zap_log(end_time=run.ZAP_TSTOP * 0.9989), V3)
+    assert any("stalled" in problem for problem in problems)
+
+
+def test_a_missing_or_garbled_figure_fails():
+    text = "\n".join(line for line in zap_log().splitlines() if "xpadp_pmos_gd" not in line)
+    _, problems = run.read_log("hbm_ps", 0, text, V3)
+    assert any("xpadp_pmos_gd" in problem for problem in problems)
+    _, problems = run.read_log("hbm_ps", 0, zap_log(protected_peak="2.x"), V3)
+    assert any("protected_peak" in problem for problem in problems)
+
+
+def test_the_stress_figures_follow_the_candidate():
+    assert any(name.startswith("xpadp_vdd_to_pad") for name in run.stress_figures(V3))
+    assert not any(name.startswith("xpadp_vdd_to_pad") for name in run.stress_figures(V2))
+    _, problems = run.read_log("hbm_ps", 0, zap_log(candidate=V2), V3)
+    assert any("vdd_to_pad" in problem for problem in problems)
+
+
+def test_an_aborted_run_fails_even_with_exit_code_zero():
+    _, problems = run.read_log("hbm_ps", 0, zap_log() + "\ntran simulation(s) aborted\n", V3)
+    assert problems
+
+
+def test_an_edge_that_is_never_reached_fails():
+    _, problems = run.read_log("hbm_vdd", 0, zap_log("hbm_vdd"), V3)
+    assert problems == []
+    _, problems = run.read_log("hbm_vdd", 0, zap_log("hbm_vdd", edge_time=1.0), V3)
+    assert any("half the source current" in problem for problem in problems)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_largest_capacitance_is_taken_in_either_order(order):
+    caps = [1.0e-13 + index * 1e-15 for index in range(len(run.CAP_BIASES))][::order]
+    values, problems = run.read_log("cap", 0, cap_log(caps))
+    assert problems == []
+    assert values["cap_max"] == max(caps)
+    assert values["cap_0v"] == caps[0]
+
+
+def test_a_short_or_shifted_capacitance_sweep_fails():
+    _, problems = run.read_log("cap", 0, cap_log([1e-13] * (len(run.CAP_BIASES) - 1)))
+    assert any("capacitance points" in problem for problem in problems)
+    shifted = [bias + 0.01 for bias in run.CAP_BIASES]
+    _, problems = run.read_log("cap_kit", 0, cap_log([1e-13] * len(shifted), shifted))
+    assert any("capacitance points" in problem for problem in problems)
+
+
+# the stress table
+
+def test_clamps_are_the_devices_with_a_channel_on_trig():
+    names = [name for name, _ in run.clamps(V3)]
+    assert names == ["xpadp.local", "xpadp.vdd_to_pad", "xpadn.local", "xpadn.vdd_to_pad", "rail"]
+    assert [name for name, _ in run.clamps(V2)] == ["xpadp.local", "xpadn.local", "rail"]
+
+
+@pytest.mark.parametrize("first, second", [(2.9, 2.7), (2.7, 2.9)])
+def test_the_largest_gate_voltage_is_taken_in_either_order(first, second):
+    values = stress_values(V3, xpadp_pmos_gd=first, rail_gs=second)
+    oxide, device, _, _ = run.stress_summary(V3, values)
+    assert oxide == max(first, second)
+    assert device == ("xpadp.pmos" if first > second else "rail")
+
+
+@pytest.mark.parametrize("nmos, pmos, device", [(2.1, 2.0, "xpadp.local"), (1.9, 2.1, "xpadn.pmos")])
+def test_the_off_ratio_divides_by_each_type_s_own_breakdown(nmos, pmos, device):
+    values = stress_values(V3, xpadp_local_off_vds=nmos, xpadn_pmos_off_vds=pmos)
+    _, _, ratio, found = run.stress_summary(V3, values)
+    assert found == device
+    assert ratio == pytest.approx(max(nmos / 2.0, pmos / 2.2))
+
+
+def test_an_off_ratio_just_past_one_is_over():
+    values = stress_values(V3, rail_off_vds=2.0005)
+    assert run.stress_summary(V3, values)[2] > 1.0
+    values = stress_values(V3, inverter_p_off_vds=2.1995)
+    assert run.stress_summary(V3, values)[2] < 1.0
+
+
+def waveform(candidate, rows, path):
+    nodes = sorted({node for entry in run.devices(candidate) for node in entry[2:6]})
+    text = []
+    for time, row in enumerate(rows):
+        text.append(" ".join(f"{time * 1e-9:g} {row.get(node, 0.0):g}" for node in nodes))
+    path.write_text("\n".join(text) + "\n")
+    return nodes
+
+
+@pytest.mark.parametrize("gate, off", [(0.4295, True), (0.4305, False)])
+def test_an_nmos_counts_as_off_below_its_threshold_only(tmp_path, gate, off):
+    node = "xmacro.xpadp"
+    rows = [{f"{node}.pad_dev": 1.5, "trig": gate, f"{node}.vss_dev": 0.0}]
+    waveform(V3, rows, tmp_path / "stress.txt")
+    _, _, ratio, device = run.waveform_stress(V3, tmp_path / "stress.txt")
+    assert (device == "xpadp.local" and ratio == pytest.approx(0.75)) is off
+
+
+@pytest.mark.parametrize("gate, off", [(1.1905, True), (1.1895, False)])
+def test_a_pmos_counts_as_off_below_its_threshold_only(tmp_path, gate, off):
+    node = "xmacro.xpadp"
+    rows = [{f"{node}.pad_dev": 0.0, f"{node}.up_gate": gate, f"{node}.vdd_dev": 1.6, "trig": 1.6}]
+    waveform(V3, rows, tmp_path / "stress.txt")
+    _, _, ratio, device = run.waveform_stress(V3, tmp_path / "stress.txt")
+    assert (device == "xpadp.pmos" and ratio == pytest.approx(1.6 / 2.2)) is off
+
+
+def test_the_waveform_and_ngspice_paths_agree_on_a_made_up_zap(tmp_path):
+    node = "xmacro.xpadp"
+    rows = [{f"{node}.pad_dev": 2.6, f"{node}.vdd_dev": 1.4, f"{node}.up_gate": 0.2, "trig": 1.1, "trigb": 0.2},
+            {f"{node}.pad_dev": 1.0, f"{node}.vdd_dev": 1.3, f"{node}.up_gate": 1.3, "trig": 0.3, "trigb": 1.3}]
+    waveform(V3, rows, tmp_path / "stress.txt")
+    oxide, device, _, _ = run.waveform_stress(V3, tmp_path / "stress.txt")
+    assert device == "xpadp.pmos"
+    assert oxide == pytest.approx(2.4)
+
+
+def test_a_garbled_or_empty_waveform_fails(tmp_path):
+    path = tmp_path / "stress.txt"
+    nodes = waveform(V3, [{}], path)
+    fields = path.read_text().split()
+    fields[1] = "x"
+    path.write_text(" ".join(fields) + "\n")
+    with pytest.raises(run.StudyError, match="not a number"):
+        run.waveform_stress(V3, path)
+    path.write_text("0 0 0 0\n")
+    with pytest.raises(run.StudyError, match=f"expected {2 * len(nodes)}"):
+        run.waveform_stress(V3, path)
+    path.write_text("")
+    with pytest.raises(run.StudyError, match="no points"):
+        run.waveform_stress(V3, path)
+    with pytest.raises(FileNotFoundError):
+        run.waveform_stress(V3, tmp_path / "missing.txt")
+
+
+# worst of a row
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worst_corner_is_taken_in_either_order(order):
+    corners = list(run.CORNERS)[::order]
+    results = {("leak", corner, "v3", "stock"): {"pad_0v_125c": index * 1e-7} for index, corner in enumerate(corners)}
+    value, corner = run.worst(results, "leak", "pad_0v_125c", "v3")
+    assert value == pytest.approx((len(corners) - 1) * 1e-7)
+    assert corner == corners[-1]
+
+
+def test_a_failed_corner_leaves_the_row_without_a_figure():
+    results = {("leak", corner, "v3", "stock"): {"pad_0v_125c": 1e-7} for corner in list(run.CORNERS)[1:]}
+    assert run.worst(results, "leak", "pad_0v_125c", "v3") is None
+
+
+# wiring
+
+def test_a_strap_is_its_squares_over_three_layers_and_its_cuts():
+    plan = {"vdd_strap_um": 32, "vss_strap_um": 32, "strap_cuts": 400, "pad_cuts": 600, "top_cuts": 70,
+            "rail_cuts": 1000}
+    values = floorplan.wiring(plan, "res_typ", 25)
+
+    # 137 um over 32 um is 4.281 squares of 88 mOhm on each of three layers, and 9 Ohm over 400 cuts twice
+    assert values["r_vdd"] == pytest.approx(4.28125 * 0.088 / 3 + 2 * 9 / 400, rel=1e-6)
+    assert values["r_pad"] == pytest.approx((1.1 + 2.2) / 70 + 9 * 4 / 600, rel=1e-6)
+    assert values["c_route"] == pytest.approx(177 * 68e-18, rel=1e-6)
+
+
+def test_metal_resistance_rises_with_temperature_and_corner():
+    plan = {"vdd_strap_um": 32, "vss_strap_um": 32, "strap_cuts": 400, "pad_cuts": 600, "top_cuts": 70,
+            "rail_cuts": 1000}
+    hot = floorplan.wiring(plan, "res_wcs", 125)
+    cold = floorplan.wiring(plan, "res_bcs", -40)
+    assert hot["r_route"] == pytest.approx(177 * 0.103 * 1.35, rel=1e-6)
+    assert cold["r_route"] == pytest.approx(177 * 0.073 * (1 - 0.0035 * 65), rel=1e-6)
+
+
+def test_a_bad_floorplan_fails():
+    plan = {"vdd_strap_um": 0, "vss_strap_um": 32, "strap_cuts": 400, "pad_cuts": 600, "top_cuts": 70,
+            "rail_cuts": 1000}
+    with pytest.raises(floorplan.FloorplanError):
+        floorplan.wiring(plan, "res_typ", 25)
+    with pytest.raises(floorplan.FloorplanError):
+        floorplan.wiring(dict(plan, vdd_strap_um=32, pad_cuts=0), "res_typ", 25)
+    with pytest.raises(floorplan.FloorplanError, match="TopVia2"):
+        floorplan.wiring(dict(plan, vdd_strap_um=32, top_cuts=0), "res_typ", 25)
+    with pytest.raises(floorplan.FloorplanError):
+        floorplan.wiring(dict(plan, vdd_strap_um=32), "res_nokit", 25)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_capacitance_ratio_is_the_largest_over_corners_in_either_order(order):
+    corners = list(run.CORNERS)[::order]
+    results = {}
+    for index, corner in enumerate(corners):
+        results[("cap", corner, "v3", "stock")] = {"cap_max": (100 + 10 * index) * 1e-15}
+        results[("cap_kit", corner, None, None)] = {"cap_max": 200e-15}
+    assert run.cap_ratio(results, "v3") == pytest.approx((100 + 10 * (len(corners) - 1)) / 200)
+    del results[("cap_kit", corners[0], None, None)]
+    assert run.cap_ratio(results, "v3") is None
+
+
+def test_a_cross_check_fails_just_past_its_tolerance_on_either_side():
+    assert run.agrees(1.0499, 0.05)
+    assert run.agrees(0.9501, 0.05)
+    assert not run.agrees(1.0501, 0.05)
+    assert not run.agrees(0.9499, 0.05)
+    assert not run.agrees(2.0, 0.2)
+    assert not run.agrees(0.5, 0.2)
