@@ -312,9 +312,12 @@ Each kind of figure is compared once with a second calculation: the source
 peak into a short with 500 V over 1.5 kOhm, the rail clamp's leakage in the
 macro with the device alone, the trigger on the 10 us ramp with slope times
 RC, the local clamp's signal peak with a DC run at the same bias, the 10 MHz
-capacitance with charge over a 10 mV step, and one zap's stress table with the
-same table computed in Python from the waveforms. All six agree within their
-stated tolerance.
+capacitance with charge over a 10 mV step, one zap's stress table with the
+same table computed in Python from the waveforms, and the VDD zap's peak and
+edge time with a run at half the time step. All eight agree within their
+stated tolerance. The run at half the time step shows only that the step does
+not set those two figures, not that their sense is right. The reviewer below
+read the edge measure and found it sound.
 
 .. list-table::
    :header-rows: 1

@@ -23,11 +23,11 @@ rhbm series vdd 1.5k
 .control
 set num_threads=1
 
-* run 2 us in the variant's steps and stop a stalled run at 40000
+* run 2 us in the variant's steps and stop a stalled run at its point limit
 let steps = zap_steps
 let tstop = 2u
 let tstep = tstop/steps
-stop after 40000
+stop after $&zap_limit
 tran $&tstep $&tstop 0 $&tstep uic
 let end_time = time[length(time) - 1]
 

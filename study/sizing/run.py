@@ -68,6 +68,7 @@ DOWN = {
     "stock": ".subckt down_diode anode cathode\nxdiode anode cathode dantenna w=2u l=2u\n.ends down_diode\n",
     "bare": ".subckt down_diode anode cathode\n.ends down_diode\n",
 }
+DOWN["fine"] = DOWN["bare"]
 
 # Simulator settings of the zaps for each variant. The stock dantenna's darea model steps its
 # current by three decades at 77.8 mV reverse bias, and with its 700 ns transit time no small
@@ -75,9 +76,11 @@ DOWN = {
 # 10 ns output step and a loose truncation tolerance, which steps over it. In trial runs of the
 # PS zap at tt and ss their peaks came within 2.4 mV of finer-stepped runs.
 OPTIONS = {
-    "bare": ".control\noption method=gear\nlet zap_steps = 20000\n.endc\n",
-    "stock": ".control\noption trtol=50\nlet zap_steps = 200\n.endc\n",
+    "bare": ".control\noption method=gear\nlet zap_steps = 20000\nlet zap_limit = 40000\n.endc\n",
+    "stock": ".control\noption trtol=50\nlet zap_steps = 200\nlet zap_limit = 40000\n.endc\n",
+    "fine": ".control\noption method=gear\nlet zap_steps = 40000\nlet zap_limit = 80000\n.endc\n",
 }
+ZAP_VARIANTS = ("stock", "bare")
 
 ZAPS = ["hbm_ps", "hbm_ns", "hbm_pd", "hbm_nd", "hbm_vdd"]
 ZAP_TSTOP = 2e-6
@@ -102,6 +105,8 @@ SOURCE_TOLERANCE = 0.1
 RAIL_LEAK_TOLERANCE = 0.05
 RAMP_HAND_TOLERANCE = 0.2
 SIGNAL_DC_TOLERANCE = 0.1
+EDGE_STEP_TOLERANCE = 0.05
+PEAK_STEP_TOLERANCE = 0.01
 CAP_STEP_TOLERANCE = 0.05
 STRESS_TOLERANCE_V = 0.002
 
@@ -344,12 +349,12 @@ def planned_runs():
     runs += [("cap_kit", corner, None, None, {}) for corner in CORNERS]
     for name in CANDIDATES:
         for corner in CORNERS:
-            runs += [(zap, corner, name, variant, {}) for zap in ZAPS for variant in DOWN]
+            runs += [(zap, corner, name, variant, {}) for zap in ZAPS for variant in ZAP_VARIANTS]
             runs += [("leak", corner, name, "stock", {}), ("signal", corner, name, "stock", {}),
                      ("cap", corner, name, "stock", {})]
             runs += [(ramp, corner, name, "bare", {}) for ramp in RAMPS]
     runs += [("leak_rail", "ff_hot", DRAWN, "stock", {}), ("cap_step", "tt", DRAWN, "stock", {}),
-             ("hbm_ps_waveform", "tt", DRAWN, "bare", {})]
+             ("hbm_ps_waveform", "tt", DRAWN, "bare", {}), ("hbm_vdd", "tt", DRAWN, "fine", {})]
     return runs
 
 
@@ -507,6 +512,15 @@ def report_cross_checks(results, failures):
         checks.append(("local clamp channel peak over a DC run at the same gate and drain voltage, tt",
                        signal["local_peak"] / direct["local_dc"], SIGNAL_DC_TOLERANCE))
 
+    # repeat the edge at half the time step
+    edge = results.get(("hbm_vdd", "tt", DRAWN, "bare"))
+    finer = results.get(("hbm_vdd", "tt", DRAWN, "fine"))
+    if edge and finer:
+        checks.append(("edge time of the VDD zap over a run at half the time step, tt",
+                       edge["edge_time"] / finer["edge_time"], EDGE_STEP_TOLERANCE))
+        checks.append(("VDD zap peak over a run at half the time step, tt",
+                       edge["protected_peak"] / finer["protected_peak"], PEAK_STEP_TOLERANCE))
+
     # compare the 10 MHz admittance with charge over a 10 mV step
     cap = results.get(("cap", "tt", DRAWN, "stock"))
     step = results.get(("cap_step", "tt", DRAWN, "stock"))
@@ -532,7 +546,7 @@ def report_cross_checks(results, failures):
         except StudyError as error:
             failures.append(("stress cross-check", "tt", [str(error)], waveform.parent))
 
-    expected = 6
+    expected = 8
     for title, ratio, tolerance in checks:
         state = "within" if agrees(ratio, tolerance) else "OUTSIDE"
         say(f"- {title}: {ratio:.4f}, {state} {tolerance:.1%}")
