@@ -127,7 +127,7 @@ def test_an_off_ratio_just_past_one_is_over():
 
 
 def waveform(candidate, rows, path):
-    nodes = sorted({node for entry in run.devices(candidate) for node in entry[2:6]})
+    nodes = run.terminal_nodes(candidate)
     text = []
     for time, row in enumerate(rows):
         text.append(" ".join(f"{time * 1e-9:g} {row.get(node, 0.0):g}" for node in nodes))

@@ -3,16 +3,11 @@
 # Values of the process specification: sheet resistance, contact and via resistance,
 # temperature coefficient and area capacitance tables (minimum, target, maximum).
 SHEET_MOHM = {
-    "Metal1": (85, 110, 135),
     "Metal2": (73, 88, 103),
     "Metal3": (73, 88, 103),
     "Metal4": (73, 88, 103),
-    "Metal5": (73, 88, 103),
-    "TopMetal1": (15, 18, 21),
-    "TopMetal2": (7.5, 11, 14.5),
 }
 CUT_OHM = {
-    "Cont": (8, 17, 22),
     "Via1": (5, 9, 20),
     "Via2": (5, 9, 20),
     "Via3": (5, 9, 20),
@@ -20,8 +15,7 @@ CUT_OHM = {
     "TopVia1": (1, 2.2, 4),
     "TopVia2": (0.5, 1.1, 2.2),
 }
-METAL_TC1_PER_K = {"Metal1": 3400e-6, "Metal2": 3500e-6, "Metal3": 3500e-6, "Metal4": 3500e-6,
-                   "Metal5": 3500e-6}
+METAL_TC1_PER_K = {"Metal2": 3500e-6, "Metal3": 3500e-6, "Metal4": 3500e-6}
 CAMET2_3_AF_PER_UM2 = (54, 68, 82)
 
 # wiring corner of each resistor corner
@@ -50,7 +44,7 @@ class FloorplanError(Exception):
 def sheet_ohm(layer, spread, temp):
     """Sheet resistance of one metal at a wiring corner and temperature."""
     value = SHEET_MOHM[layer][spread] * 1e-3
-    return value * (1 + METAL_TC1_PER_K.get(layer, 0.0) * (temp - 25))
+    return value * (1 + METAL_TC1_PER_K[layer] * (temp - 25))
 
 
 def strap_ohm(width_um, cuts, spread, temp):

@@ -190,6 +190,11 @@ def clamps_control(candidate):
     return "\n".join(parts) + "\n"
 
 
+def terminal_nodes(candidate):
+    """Every node that a MOS terminal of the macro sits on, sorted."""
+    return sorted({node for entry in devices(candidate) for node in entry[2:6]})
+
+
 def stress_control(candidate, waveform=None):
     """Largest gate voltages, and drain-source voltages with the gate off and on, of every MOS."""
     parts = [".control"]
@@ -213,8 +218,7 @@ def stress_control(candidate, waveform=None):
         for figure in ("gs", "gd", "gb", "off_vds", "on_vds"):
             parts.append(f'echo "figure {label}_{figure} $&{label}_{figure}"')
     if waveform:
-        nodes = sorted({node for entry in devices(candidate) for node in entry[2:6]})
-        parts.append(f"wrdata {waveform} " + " ".join(f"v({node})" for node in nodes))
+        parts.append(f"wrdata {waveform} " + " ".join(f"v({node})" for node in terminal_nodes(candidate)))
     parts.append(".endc")
     return "\n".join(parts) + "\n"
 
@@ -224,16 +228,21 @@ def stress_figures(candidate):
             for figure in ("gs", "gd", "gb", "off_vds", "on_vds")]
 
 
+def device_stress(values, name, kind):
+    """(largest gate voltage, off drain-source over BVDSS, driven drain-source) of one MOS in one zap."""
+    label = vector_name(name)
+    gate = max(values[f"{label}_{figure}"] for figure in ("gs", "gd", "gb"))
+    return gate, values[f"{label}_off_vds"] / BVDSS_V[kind], values[f"{label}_on_vds"]
+
+
 def stress_summary(candidate, values):
     """(oxide V, its device, off ratio, its device) of one zap, the largest of each."""
     oxide, oxide_device = -1.0, None
     ratio, ratio_device = -1.0, None
     for name, kind, *_ in devices(candidate):
-        label = vector_name(name)
-        gate = max(values[f"{label}_{figure}"] for figure in ("gs", "gd", "gb"))
+        gate, off, _ = device_stress(values, name, kind)
         if gate > oxide:
             oxide, oxide_device = gate, name
-        off = values[f"{label}_off_vds"] / BVDSS_V[kind]
         if off > ratio:
             ratio, ratio_device = off, name
     return oxide, oxide_device, ratio, ratio_device
@@ -241,7 +250,7 @@ def stress_summary(candidate, values):
 
 def waveform_stress(candidate, path):
     """The same summary from a wrdata file, computed here instead of in ngspice."""
-    nodes = sorted({node for entry in devices(candidate) for node in entry[2:6]})
+    nodes = terminal_nodes(candidate)
     rows = []
     for number, text in enumerate(Path(path).read_text().splitlines(), 1):
         fields = text.split()
@@ -367,10 +376,10 @@ def run_all(runs):
 
 # report
 
-def worst(results, deck, key, name, corners=None, variant="stock"):
+def worst(results, deck, key, name, variant="stock"):
     """(largest value, its corner) of one figure over corners; None where a run failed."""
     found = []
-    for corner in corners or CORNERS:
+    for corner in CORNERS:
         values = results.get((deck, corner, name, variant))
         if values is None or key not in values:
             return None
@@ -378,10 +387,10 @@ def worst(results, deck, key, name, corners=None, variant="stock"):
     return max(found)
 
 
-def table(title, results, deck, key, scale, unit, limit=None, variant="stock", names=None):
+def table(title, results, deck, key, scale, unit, limit=None, variant="stock"):
     say(f"| {title}, {unit} | " + " | ".join(CORNERS) + " | worst |")
     say("|---|" + "---|" * (len(CORNERS) + 1))
-    for name in names or CANDIDATES:
+    for name in CANDIDATES:
         cells = []
         for corner in CORNERS:
             values = results.get((deck, corner, name, variant))
@@ -665,18 +674,15 @@ def main():
         "driven drain-source, V | zap, corner |")
     say("|---|---|---|---|---|---|---|")
     for device, kind, *_ in devices(CANDIDATES[DRAWN]):
-        label = vector_name(device)
         gate = off = driven = None
         for zap in ZAPS:
             for corner in CORNERS:
                 values = results.get((zap, corner, DRAWN, "bare"))
                 if values is None:
                     continue
-                here = max(values[f"{label}_{figure}"] for figure in ("gs", "gd", "gb"))
+                here, ratio, on = device_stress(values, device, kind)
                 gate = max(gate or (here, zap, corner), (here, zap, corner))
-                ratio = values[f"{label}_off_vds"] / BVDSS_V[kind]
                 off = max(off or (ratio, zap, corner), (ratio, zap, corner))
-                on = values[f"{label}_on_vds"]
                 driven = max(driven or (on, zap, corner), (on, zap, corner))
         if gate is None:
             say(f"| {device} | FAILED | | | | | |")
