@@ -305,16 +305,18 @@ netlists, except the comparisons with the kit pad and dual-diode arrangements
 (without wiring, three PMOS geometries and a longer RC), with the wiring of the
 even floorplan lumped into each path and the receiver gate at the far end of
 the PAD route. You can repeat it with ``make study-sizing``, which writes
-``study/sizing/results.txt`` in about 15 minutes. Every figure in this section
+``study/sizing/results.txt`` in about 17 minutes. Every figure in this section
 comes from that file, and those of the review below from the reviewer's runs.
+``doc/sizing.rst`` gives the decision, its margins and the wiring budget.
 
 Each kind of figure is compared once with a second calculation: the source
 peak into a short with 500 V over 1.5 kOhm, the rail clamp's leakage in the
 macro with the device alone, the trigger on the 10 us ramp with slope times
-RC, the local clamp's signal peak with a DC run at the same bias, the 10 MHz
+RC, the rppd and cap_cmim alone with the kit's sheet and area values by hand,
+the local clamp's signal peak with a DC run at the same bias, the 10 MHz
 capacitance with charge over a 10 mV step, one zap's stress table with the
 same table computed in Python from the waveforms, and the VDD zap's peak and
-edge time with a run at half the time step. All eight agree within their
+edge time with a run at half the time step. All ten agree within their
 stated tolerance. The run at half the time step shows only that the step does
 not set those two figures, not that their sense is right. The reviewer below
 read the edge measure and found it sound.
@@ -352,7 +354,8 @@ read the edge measure and found it sound.
    * - Do the stretch rows close?
      - No. The 1 us ramp draws about 90 mA at ff_hot, and the best pad
        capacitance is 0.53 of the kit pad's.
-     - Printed on every run, as the specification asks.
+     - Printed on every run, as the specification asks, and listed as
+       plan:sizing:ramp_fast and plan:sizing:cap_goal.
    * - Does the stock dantenna run?
      - It stalls on a fine time step. With a 10 ns output step and trtol 50,
        most stock zaps finish and peak at most 15 mV above the runs without

@@ -12,6 +12,7 @@ SPEC = importlib.util.spec_from_file_location("sizing_run", ROOT / "study" / "si
 run = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(run)
 import floorplan  # noqa: E402
+import trigger  # noqa: E402
 
 V3 = run.CANDIDATES["v3"]
 V2 = run.CANDIDATES["v2"]
@@ -251,3 +252,76 @@ def test_a_cross_check_fails_just_past_its_tolerance_on_either_side():
     assert not run.agrees(0.9499, 0.05)
     assert not run.agrees(2.0, 0.2)
     assert not run.agrees(0.5, 0.2)
+
+
+# wiring budget
+
+def test_the_budget_is_the_margin_over_the_peak_current():
+    # 2.85 V less 2.759 V is 91 mV, over 0.32 A is 0.284 Ohm
+    assert run.wiring_budget(2.85, 2.759, 0.32) == pytest.approx(0.284375)
+
+
+def test_a_peak_just_past_its_bound_leaves_a_negative_budget():
+    assert run.wiring_budget(2.85, 2.8501, 0.32) < 0
+    assert run.wiring_budget(2.85, 2.8499, 0.32) > 0
+
+
+def test_a_zero_or_missing_current_fails():
+    with pytest.raises(run.StudyError):
+        run.wiring_budget(2.85, 2.7, 0.0)
+    with pytest.raises(run.StudyError):
+        run.wiring_budget(2.85, 2.7, float("nan"))
+
+
+# trigger RC from the kit's values
+
+CORNER_FILES = """* made-up corner files in the kit's form
+.LIB res_typ
+  .param rsh_rppd  = 260.0
+.ENDL res_typ
+.LIB res_wcs
+  .param rsh_rppd  = 286.0
+.ENDL res_wcs
+.LIB cap_typ
+.param cap_carea = 1.5E-15
+.ENDL cap_typ
+.LIB cap_wcs
+.param cap_carea = 1.1*1.5E-15
+.ENDL cap_wcs
+"""
+
+
+def corner_folder(tmp_path, text=CORNER_FILES):
+    (tmp_path / "cornerRES.lib").write_text(text)
+    (tmp_path / "cornerCAP.lib").write_text(text)
+    return tmp_path
+
+
+def test_the_trigger_is_summed_by_hand_from_the_corner_values(tmp_path):
+    folder = corner_folder(tmp_path)
+    resistance, capacitance = trigger.trigger_hand({"res": "res_typ", "cap": "cap_typ", "temp": 27}, 319.7, 51.6,
+                                                   folder)
+
+    # 260 Ohm over 639.4 squares of 0.512 um, 70 Ohm at each end; 1.5 fF/um2 over 51.6 um squared and 40 aF/um around
+    assert resistance == pytest.approx(260 * 319.7 / 0.512 + 140, rel=1e-9)
+    assert capacitance == pytest.approx(1.5e-15 * 51.6 ** 2 + 40e-18 * 4 * 51.6, rel=1e-9)
+
+
+def test_the_worst_case_corner_multiplies_out_and_warms_the_resistor(tmp_path):
+    folder = corner_folder(tmp_path)
+    resistance, capacitance = trigger.trigger_hand({"res": "res_wcs", "cap": "cap_wcs", "temp": 125}, 319.7, 51.6,
+                                                   folder)
+    assert resistance == pytest.approx(286 * 319.7 / 0.512 * (1 + 170e-6 * 98 + 0.4e-6 * 98 ** 2) + 140, rel=1e-9)
+    assert capacitance == pytest.approx(1.65e-15 * 51.6 ** 2 + 40e-18 * 4 * 51.6, rel=1e-9)
+
+
+def test_a_missing_or_garbled_corner_value_fails(tmp_path):
+    setting = {"res": "res_typ", "cap": "cap_typ", "temp": 27}
+    with pytest.raises(trigger.ModelError, match="not found"):
+        trigger.trigger_hand(dict(setting, res="res_nokit"), 319.7, 51.6, corner_folder(tmp_path))
+    with pytest.raises(trigger.ModelError, match="product of numbers"):
+        trigger.trigger_hand(setting, 319.7, 51.6, corner_folder(tmp_path, CORNER_FILES.replace("260.0", "rsh_norm")))
+    with pytest.raises(trigger.ModelError, match="0 values"):
+        trigger.trigger_hand(setting, 319.7, 51.6, corner_folder(tmp_path, CORNER_FILES.replace("rsh_rppd", "rsh_x")))
+    with pytest.raises(trigger.ModelError, match="cannot read"):
+        trigger.trigger_hand(setting, 319.7, 51.6, tmp_path / "nokit")

@@ -1,6 +1,7 @@
 * bc_rx_pair sizing study, ND zap on PADP
 .include corner.inc
 .include candidate.inc
+.include decouple.inc
 .include macro.spice
 .include down.inc
 .include options.ctl
@@ -12,7 +13,7 @@ xreceiver rxp rxn vdd vss receiver
 
 * ground VDD and let VSS float on its decoupling
 vground vdd 0 0
-cdecouple vss vdd 100p
+cdecouple vss vdd {c_decouple}
 rfloat vss vdd 1g
 
 * zap padp from the HBM source, negative against VDD

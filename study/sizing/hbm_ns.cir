@@ -1,6 +1,7 @@
 * bc_rx_pair sizing study, NS zap on PADP
 .include corner.inc
 .include candidate.inc
+.include decouple.inc
 .include macro.spice
 .include down.inc
 .include options.ctl
@@ -12,7 +13,7 @@ xreceiver rxp rxn vdd vss receiver
 
 * ground VSS and let VDD float on its decoupling
 vground vss 0 0
-cdecouple vdd vss 100p
+cdecouple vdd vss {c_decouple}
 rfloat vdd vss 1g
 
 * zap padp from the HBM source, negative against VSS

@@ -1,6 +1,7 @@
 * bc_rx_pair sizing study, zap on VDD
 .include corner.inc
 .include candidate.inc
+.include decouple.inc
 .include macro.spice
 .include down.inc
 .include options.ctl
@@ -12,7 +13,7 @@ xreceiver rxp rxn vdd vss receiver
 
 * ground VSS and let VDD float on its decoupling
 vground vss 0 0
-cdecouple vdd vss 100p
+cdecouple vdd vss {c_decouple}
 rfloat vdd vss 1g
 
 * zap vdd from the HBM source, VDD positive against VSS

@@ -11,6 +11,7 @@ STUDY = Path(__file__).resolve().parent
 sys.path.insert(0, str(STUDY.parent))
 sys.path.insert(0, str(STUDY))
 from floorplan import wiring  # noqa: E402
+from trigger import ModelError, trigger_hand  # noqa: E402
 from ngspice_common import (CORNERS, NUMBER, SHORT_NOMINAL_A, corner_libraries, lines, missing_tools,  # noqa: E402
                             read_figures, run_ngspice, say)
 
@@ -68,7 +69,7 @@ DOWN = {
     "stock": ".subckt down_diode anode cathode\nxdiode anode cathode dantenna w=2u l=2u\n.ends down_diode\n",
     "bare": ".subckt down_diode anode cathode\n.ends down_diode\n",
 }
-DOWN["fine"] = DOWN["bare"]
+DOWN["fine"] = DOWN["decap"] = DOWN["bare"]
 
 # Simulator settings of the zaps for each variant. The stock dantenna's darea model steps its
 # current by three decades at 77.8 mV reverse bias, and with its 700 ns transit time no small
@@ -80,7 +81,12 @@ OPTIONS = {
     "stock": ".control\noption trtol=50\nlet zap_steps = 200\nlet zap_limit = 40000\n.endc\n",
     "fine": ".control\noption method=gear\nlet zap_steps = 40000\nlet zap_limit = 80000\n.endc\n",
 }
-ZAP_VARIANTS = ("stock", "bare")
+OPTIONS["decap"] = OPTIONS["bare"]
+ZAP_VARIANTS = ("stock", "bare", "decap")
+
+# decoupling from VDD to VSS in the zaps: the specification's 100 pF, and 1 nF in the decap variant
+DECOUPLING = {"decap": "1n"}
+DEFAULT_DECOUPLING = "100p"
 
 ZAPS = ["hbm_ps", "hbm_ns", "hbm_pd", "hbm_nd", "hbm_vdd"]
 ZAP_TSTOP = 2e-6
@@ -104,6 +110,7 @@ SIGNAL_LIMIT_UA = 100.0
 SOURCE_TOLERANCE = 0.1
 RAIL_LEAK_TOLERANCE = 0.05
 RAMP_HAND_TOLERANCE = 0.2
+TRIGGER_TOLERANCE = 0.02
 SIGNAL_DC_TOLERANCE = 0.1
 EDGE_STEP_TOLERANCE = 0.05
 PEAK_STEP_TOLERANCE = 0.01
@@ -129,6 +136,7 @@ FIGURES = {
     "cap_step": ["end_time", "step_cap"],
     "short": ["short_peak", "short_rise"],
     "junction": ["fingers_6", "fingers_12", "fingers_24", "fingers_48", "fingers_24_double"],
+    "trigger_rc": ["r_trigger", "c_trigger"],
 }
 TSTOP = {**{zap: ZAP_TSTOP for zap in ZAPS}, "signal": 8e-9, "cap_step": 30e-9}
 
@@ -309,6 +317,7 @@ def simulate(run):
     source = deck
     if candidate is not None:
         files.update({"candidate.inc": candidate_deck(name, corner), "macro.spice": STUDY / "macro.spice",
+                      "decouple.inc": f".param c_decouple={DECOUPLING.get(variant, DEFAULT_DECOUPLING)}\n",
                       "down.inc": DOWN[variant], "saves.ctl": saves_control(candidate),
                       "clamps.ctl": clamps_control(candidate), "stress.ctl": stress_control(candidate)})
     if deck.startswith("ramp"):
@@ -362,6 +371,7 @@ def planned_runs():
             runs += [("leak", corner, name, "stock", {}), ("signal", corner, name, "stock", {}),
                      ("cap", corner, name, "stock", {})]
             runs += [(ramp, corner, name, "bare", {}) for ramp in RAMPS]
+    runs += [("trigger_rc", corner, DRAWN, "stock", {}) for corner in CORNERS]
     runs += [("leak_rail", "ff_hot", DRAWN, "stock", {}), ("cap_step", "tt", DRAWN, "stock", {}),
              ("hbm_ps_waveform", "tt", DRAWN, "bare", {}), ("hbm_vdd", "tt", DRAWN, "fine", {})]
     return runs
@@ -482,6 +492,13 @@ def row_table(title, results, rows_of):
     return meeting
 
 
+def wiring_budget(limit, peak, current):
+    """Series resistance that a path can still take: its margin over the zap's peak current."""
+    if not current > 0:
+        raise StudyError(f"the zap's peak current is {current}, not positive")
+    return (limit - peak) / current
+
+
 def agrees(ratio, tolerance):
     """True where a figure over its second calculation lies within the tolerance of 1."""
     return abs(ratio - 1) <= tolerance
@@ -506,12 +523,26 @@ def report_cross_checks(results, failures):
         checks.append(("rail clamp leakage in the macro over the device alone, ff_hot 125 C",
                        leak["rail_0v_125c"] / alone["rail_125c"], RAIL_LEAK_TOLERANCE))
 
-    # compare the trigger on the slow ramp with slope times RC
+    # compare the trigger RC with the kit's model values, and the trigger on the slow ramp with slope times RC
+    candidate = CANDIDATES[DRAWN]
+    try:
+        resistance, capacitance = trigger_hand(CORNERS["tt"], float(candidate["res_l"].rstrip("u")),
+                                               float(candidate["cap_side"].rstrip("u")))
+    except ModelError as error:
+        failures.append(("trigger hand calculation", "tt", [str(error)], BUILD))
+        resistance = capacitance = None
+    alone = results.get(("trigger_rc", "tt", DRAWN, "stock"))
+    if resistance and alone:
+        say(f"trigger.tt: rsh_rppd and cap_carea give {resistance / 1e3:.2f} kOhm and {capacitance * 1e12:.3f} pF, "
+            f"RC {resistance * capacitance * 1e6:.3f} us")
+        checks.append(("rppd resistance, ngspice over the kit's sheet value, tt", alone["r_trigger"] / resistance,
+                       TRIGGER_TOLERANCE))
+        checks.append(("cap_cmim capacitance, ngspice over the kit's area value, tt", alone["c_trigger"] / capacitance,
+                       TRIGGER_TOLERANCE))
     ramp = results.get(("ramp10_low", "tt", DRAWN, "bare"))
-    if ramp:
-        rc = 162.5e3 * 4.0e-12
-        hand = 1.32 / 10e-6 * rc
-        checks.append(("TRIG peak on the 10 us ramp over slope times RC (162.5 kOhm, 4.0 pF), tt",
+    if ramp and resistance:
+        hand = 1.32 / 10e-6 * resistance * capacitance
+        checks.append(("TRIG peak on the 10 us ramp over slope times RC from the kit's values, tt",
                        ramp["trig_peak"] / hand, RAMP_HAND_TOLERANCE))
 
     # compare the signal run's peak with a DC run at its gate and drain voltages
@@ -555,7 +586,7 @@ def report_cross_checks(results, failures):
         except StudyError as error:
             failures.append(("stress cross-check", "tt", [str(error)], waveform.parent))
 
-    expected = 8
+    expected = 10
     for title, ratio, tolerance in checks:
         state = "within" if agrees(ratio, tolerance) else "OUTSIDE"
         say(f"- {title}: {ratio:.4f}, {state} {tolerance:.1%}")
@@ -649,6 +680,35 @@ def main():
             cells.append(f"{max(deltas, key=abs) * 1e3:+.1f} mV of {len(deltas)}" if deltas else "none finished")
         say(f"| {name} | " + " | ".join(cells) + " |")
     say()
+    say("## Zaps with 1 nF of decoupling beside 100 pF, worst over the five corners, V")
+    say("| Candidate | " + " | ".join(f"{zap} {size}" for zap in ZAPS for size in ("100 pF", "1 nF")) + " |")
+    say("|---|" + "---|" * (2 * len(ZAPS)))
+    for name in names:
+        cells = []
+        for zap in ZAPS:
+            limit = VDD_LIMIT_V if zap == "hbm_vdd" else GATE_LIMIT_V
+            for variant in ("bare", "decap"):
+                found = worst(results, zap, "protected_peak", name, variant=variant)
+                cells.append("FAILED" if found is None else
+                             f"{found[0]:.4g}{' over' if found[0] > limit else ''} ({found[1]})")
+        say(f"| {name} | " + " | ".join(cells) + " |")
+    say()
+    say(f"## Wiring budget of {DRAWN}, each zap at its worst corner with 100 pF")
+    say("The margin to the row's bound over the source's peak current at that corner: the series")
+    say("resistance that the path can still take on top of the even floorplan's wiring.")
+    say("| Zap | corner | peak, V | bound, V | margin, mV | source peak, A | budget, Ohm |")
+    say("|---|---|---|---|---|---|---|")
+    for zap in ZAPS:
+        limit = VDD_LIMIT_V if zap == "hbm_vdd" else GATE_LIMIT_V
+        found = worst(results, zap, "protected_peak", DRAWN, variant="bare")
+        if found is None:
+            say(f"| {zap} | FAILED | | | | | |")
+            continue
+        peak, corner = found
+        current = results[(zap, corner, DRAWN, "bare")]["source_peak"]
+        say(f"| {zap} | {corner} | {peak:.4g} | {limit:g} | {(limit - peak) * 1e3:.0f} | {current:.4g} | "
+            f"{wiring_budget(limit, peak, current):.3f} |")
+    say()
     table("PS, receiver gate to VSS", results, "hbm_ps", "gate_vss_peak", 1, "V", GATE_LIMIT_V, "bare")
     table("PD, receiver gate to VSS", results, "hbm_pd", "gate_vss_peak", 1, "V", GATE_LIMIT_V, "bare")
     table("ND, receiver gate to VSS", results, "hbm_nd", "gate_vss_peak", 1, "V", GATE_LIMIT_V, "bare")
@@ -718,6 +778,17 @@ def main():
         table(ramp, results, ramp, "clamps_peak", 1e6, "uA", RAMP_LIMIT_UA, "bare")
     table("TRIG peak, 10 us ramp, pads low", results, "ramp10_low", "trig_peak", 1e3, "mV", None, "bare")
     table("VDD less TRIGB, 1 us ramp, pads low", results, "ramp1_low", "trigb_dip", 1e3, "mV", None, "bare")
+    say(f"## Trigger of {DRAWN} alone, rppd at DC and cap_cmim at 1 MHz")
+    say("| Corner | R, kOhm | C, pF | RC, us |")
+    say("|---|---|---|---|")
+    for corner in CORNERS:
+        values = results.get(("trigger_rc", corner, DRAWN, "stock"))
+        if values is None:
+            say(f"| {corner} | FAILED | FAILED | FAILED |")
+            continue
+        say(f"| {corner} | {values['r_trigger'] / 1e3:.2f} | {values['c_trigger'] * 1e12:.3f} | "
+            f"{values['r_trigger'] * values['c_trigger'] * 1e6:.3f} |")
+    say()
     say("## Receiver edge, 0.6 V differential step in 20 ps at 0.9 V")
     table("local clamp channel peak", results, "signal", "local_peak", 1e6, "uA", SIGNAL_LIMIT_UA)
     table("all clamps on TRIG, channel peak", results, "signal", "clamps_peak", 1e6, "uA")

@@ -132,10 +132,10 @@ trigger_cap_tenth) come with the parts they test, and each has a row in
 
 The library draws the sizing that `make study-sizing` chose (`study/sizing/`). The study
 runs every electrical row of the specification on schematic netlists at all five
-corners, except the comparisons with the kit pad and dual-diode arrangements, for the
-architecture's five candidates and five variants of v3 (without wiring, three PMOS
-geometries and a longer RC), with the wiring of a stated floorplan lumped into each
-path. Its figures are in `study/sizing/results.txt`.
+corners for the architecture's candidates, with the wiring of a stated floorplan lumped
+into each path, and writes `study/sizing/results.txt`. `doc/sizing.rst` gives the drawn
+sizes, the margin of every row, the rows that no candidate meets and the resistance that
+each ESD path has left for wiring.
 
 | Device | Drawn size |
 |---|---|
@@ -147,36 +147,8 @@ path. Its figures are in `study/sizing/results.txt`.
 | Pad-to-VDD diode, each pad | one sg13_lv_pmos, W 120 um, L 0.18 um, 24 fingers of 5 um with shared drains, gate on TRIGB |
 | Down diode | dantenna, 2 x 2 um |
 
-This is the v3 starting point of the architecture with one change: the PMOS is one device
-whose 24 fingers share their drains, not twelve separate fingers. The shared drains lower
-the largest pad capacitance at ss from 190 fF to 150 fF, 0.53 of the kit pad's. In the
-models the PS peak at ss also falls from 2.903 V to 2.759 V, but that gain is not
-credited. In the PSP model a finger's drain junction becomes a fixed resistance above a
-set current, whatever its area (design review record, review of the sizing, finding 1),
-so the forward current follows the finger count. The study's junction table gives 252 mA
-with 12 fingers and 458 mA with 24 at the same area, and the same device with 12 fingers
-of 10 um peaks at 2.921 V. The kit gives no high-current junction data that could settle it, so the PS,
-ND and oxide rows stay open (plan:sizing:junction_model) until a forward model of the
-drawn junction exists. The 5 um fingers cost 20 nA of pad leakage at ff_hot (910 nA).
-
-The wiring is the study's even floorplan: in each column, VDD and VSS straps of 32 um on
-Metal2 to Metal4 over the 137 um from the pad's devices to the ring's rails, with 400
-cuts at each end, a stack from the bond pad with 70 cuts at TopVia2 and TopVia1 and 600
-at each lower level, and 1000 cuts from the rail clamp to the rails. At ss and 125 C
-that is 0.298 Ohm for each strap and 0.222 Ohm for the pad stack. The slices must not
-exceed it.
-
-No candidate meets every binding row. hbm_off_bv fails at 1.06 for every v3 candidate,
-because late in a PS zap at ss_cold the local clamp's gate has decayed below its threshold
-while PADP still sits near 2.1 V. A longer trigger RC with a smaller rail clamp
-(v3_ng24_rc) brings it to 0.99 but breaks the ramp row (121 uA) and the PS and ND rows
-at ss. The row stays open in `signoff/pending` as plan:sizing:off_bv. The stretch rows
-ramp_fast and cap_ratio_goal are not met by any candidate.
-
-The study takes about 15 minutes on six workers and exits non-zero, because some zaps
-with the stock dantenna still stall, and it lists them. Its zap figures come from runs
-without the dantenna, and a table gives what the dantenna adds where both finish (at
-most 15 mV). The figures above are those of its last run, committed in its results file.
+The study exits non-zero, because some zaps with the stock dantenna still stall, and it
+lists them. Its zap figures come from runs without the dantenna.
 
 ## Studies
 
