@@ -16,7 +16,11 @@ pub const RAIL_WIDTH: i64 = 1000;
 /// Where the kit's pad cells declare their size, below the kit's folder.
 pub const IO_LEF: &str = "libs.ref/sg13g2_io/lef/sg13g2_io.lef";
 
-pub const NAMES: &[&str] = &["bc_down_diode_s", "bc_down_diode_l", "bc_up_diode_s", "bc_up_diode_l", "bc_guard_ring"];
+pub const NAMES: &[&str] =
+    &["bc_down_diode_s", "bc_down_diode_l", "bc_up_diode_s", "bc_up_diode_l", "bc_guard_ring", "bc_rail_clamp"];
+
+/// Height of the rail clamp: the MIM band under the ring's vdd and vss rails.
+pub const RAIL_CLAMP_HEIGHT: i64 = 37_700;
 
 /// Finger sizes (width, length) in nm, as the schematics give them.
 pub fn finger_size(name: &str) -> Option<(i64, i64)> {
@@ -53,6 +57,7 @@ pub fn build(name: &str, tech: &Tech, kit_folder: &Path) -> Result<Cell, String>
         "bc_down_diode_s" | "bc_down_diode_l" => down_diode(name, tech),
         "bc_up_diode_s" | "bc_up_diode_l" => up_diode(name, tech),
         "bc_guard_ring" => guard_ring(name, tech, pad_pitch(kit_folder)?),
+        "bc_rail_clamp" => rail_clamp(tech, kit_folder)?,
         other => return Err(format!("no cell is called {other}")),
     };
     cell.to_origin();
@@ -138,4 +143,13 @@ fn guard_ring(name: &str, tech: &Tech, pitch: i64) -> Cell {
     cell.port("VDD", PinUse::Power, METAL1, &[vdd]);
     cell.port("VSS", PinUse::Ground, METAL1, &[vss]);
     cell
+}
+
+/// Two halves of the GCNMOS rail clamp, one pad pitch each.
+fn rail_clamp(tech: &Tech, kit_folder: &Path) -> Result<Cell, String> {
+    let root = kit_folder.parent().ok_or("the kit folder has no parent")?;
+    let kit_name = kit_folder.file_name().and_then(|n| n.to_str()).ok_or("the kit folder has no name")?;
+    let rules = crate::rules::Rules::load(root, kit_name).map_err(|e| e.to_string())?;
+    let kit = crate::rail::Kit::new(tech, &rules, pad_pitch(kit_folder)?).map_err(|e| e.to_string())?;
+    crate::rail::pair(&kit, RAIL_CLAMP_HEIGHT)
 }

@@ -7,4 +7,6 @@ pub mod gdsio;
 pub mod geom;
 pub mod layers;
 pub mod lefio;
+pub mod mos;
+pub mod rail;
 pub mod rules;
