@@ -6,6 +6,8 @@ use crate::cell::{Cell, PinUse};
 use crate::devices::{self, TapKind, Tech};
 use crate::geom::{grid_up, nm, Rect};
 use crate::layers::*;
+use crate::mim::{self, MimRules};
+use crate::rules::{Rules, RULE_FILE};
 
 /// Width of every guard and tap ring around a finger.
 pub const RING_WIDTH: i64 = 500;
@@ -16,7 +18,11 @@ pub const RAIL_WIDTH: i64 = 1000;
 /// Where the kit's pad cells declare their size, below the kit's folder.
 pub const IO_LEF: &str = "libs.ref/sg13g2_io/lef/sg13g2_io.lef";
 
-pub const NAMES: &[&str] = &["bc_down_diode_s", "bc_down_diode_l", "bc_up_diode_s", "bc_up_diode_l", "bc_guard_ring"];
+/// Width of the Metal5 tab that carries the bottom plate's port beside a MIM.
+pub const TAB_WIDTH: i64 = 2000;
+
+pub const NAMES: &[&str] =
+    &["bc_down_diode_s", "bc_down_diode_l", "bc_up_diode_s", "bc_up_diode_l", "bc_guard_ring", "bc_test_cap_cmim"];
 
 /// Finger sizes (width, length) in nm, as the schematics give them.
 pub fn finger_size(name: &str) -> Option<(i64, i64)> {
@@ -25,6 +31,14 @@ pub fn finger_size(name: &str) -> Option<(i64, i64)> {
         "bc_down_diode_l" => Some((nm(2.0), nm(8.0))),
         "bc_up_diode_s" => Some((nm(5.0), nm(0.18))),
         "bc_up_diode_l" => Some((nm(10.0), nm(0.18))),
+        _ => None,
+    }
+}
+
+/// MIM sizes (width, length) in nm, as the schematics give them.
+pub fn mim_size(name: &str) -> Option<(i64, i64)> {
+    match name {
+        "bc_test_cap_cmim" => Some((nm(36.5), nm(36.5))),
         _ => None,
     }
 }
@@ -53,6 +67,7 @@ pub fn build(name: &str, tech: &Tech, kit_folder: &Path) -> Result<Cell, String>
         "bc_down_diode_s" | "bc_down_diode_l" => down_diode(name, tech),
         "bc_up_diode_s" | "bc_up_diode_l" => up_diode(name, tech),
         "bc_guard_ring" => guard_ring(name, tech, pad_pitch(kit_folder)?),
+        "bc_test_cap_cmim" => test_cap_cmim(name, &mim_rules(kit_folder)?)?,
         other => return Err(format!("no cell is called {other}")),
     };
     cell.to_origin();
@@ -138,4 +153,26 @@ fn guard_ring(name: &str, tech: &Tech, pitch: i64) -> Cell {
     cell.port("VDD", PinUse::Power, METAL1, &[vdd]);
     cell.port("VSS", PinUse::Ground, METAL1, &[vss]);
     cell
+}
+
+/// The MIM rules of the kit in `kit_folder`.
+pub fn mim_rules(kit_folder: &Path) -> Result<MimRules, String> {
+    let rules = Rules::from_file(&kit_folder.join(RULE_FILE)).map_err(|e| e.to_string())?;
+    MimRules::new(&rules).map_err(|e| e.to_string())
+}
+
+/// One cap_cmim with its top plate as PLUS and a Metal5 tab on its bottom plate as MINUS.
+fn test_cap_cmim(name: &str, rules: &MimRules) -> Result<Cell, String> {
+    let (width, length) = mim_size(name).expect("a MIM size");
+    let mut cell = Cell::new(name);
+    let cap = mim::cap_cmim(&mut cell, rules, width, length)?;
+
+    // Keep the MINUS pin and its label off the MIM, because Magic takes the Metal5 under it as the capacitor.
+    let bottom = cap.bottom_plate;
+    let tab = Rect::new(bottom.x0 - TAB_WIDTH, bottom.y0, cap.mim.x0, bottom.y1);
+    cell.rect(METAL5, tab);
+
+    cell.port("PLUS", PinUse::Signal, TOPMETAL1, &[cap.top_plate]);
+    cell.port("MINUS", PinUse::Signal, METAL5, &[tab]);
+    Ok(cell)
 }

@@ -1,0 +1,5 @@
+// bc_test_cap_cmim ports
+module bc_test_cap_cmim (PLUS, MINUS);
+  inout PLUS;
+  inout MINUS;
+endmodule
