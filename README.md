@@ -6,8 +6,8 @@ each pad and a shared rail clamp inside the macro, tiled at the 80 um pad pitch 
 sg13g2_io. The design is the local-clamp arrangement of the article "ESD solutions for
 high-speed SerDes" (its Figures 7 and 12), built from the devices that the kit models.
 
-This release holds the generator, the first five leaf cells and the sizing study that
-sets the devices the library will draw. The clamps, the slices and the macro follow.
+This release holds the generator, the first five leaf cells, a test cell of the trigger
+capacitor and the sizing study that sets the devices the library will draw. The clamps, the slices and the macro follow.
 Every part that is not built yet has a row in `signoff/pending`.
 
 ## Set-up and use
@@ -29,7 +29,7 @@ that failed is on the pending list, so the run is green in CI but nothing is rel
 ## Cells
 
 Every cell is a block (`row = false`) drawn by the project's own generator, with its
-ports labelled on Metal1 in the top cell.
+ports labelled in the top cell, on Metal1 unless the table says otherwise.
 
 | Cell | Ports | Content | Size (um) |
 |---|---|---|---|
@@ -38,6 +38,7 @@ ports labelled on Metal1 in the top cell.
 | bc_up_diode_s | PAD VDD | one gated sg13_lv_pmos finger, W 5 um, L 0.18 um, in an ntap ring | 2.76 x 7.25 |
 | bc_up_diode_l | PAD VDD | one gated sg13_lv_pmos finger, W 10 um, L 0.18 um, in an ntap ring | 2.76 x 12.27 |
 | bc_guard_ring | VDD VSS | ptap rail on VSS and ntap rail on VDD, one pad pitch wide | 80.00 x 2.75 |
+| bc_test_cap_cmim | PLUS (TopMetal1) MINUS (Metal5) | one cap_cmim, 36.5 x 36.5 um, as the rail clamp draws in each half | 39.70 x 37.70 |
 
 The sizes are those that `make` prints. The up diode is the P+/NWell drain junction of a
 PMOS whose gate, source and well are on VDD, so the PSP model conducts it forward. A
@@ -50,6 +51,12 @@ ff and 125 C, so the 120 um planned on each pad would leak 1.45 uA against the 1
 limit. At 0.18 um the finger bench measures at most 4.1 nA per um on the extracted
 netlists (row finger_leak_up of `make test`). `make study-review2` gives the schematic
 figures of both lengths.
+
+The MIM test cell has its top plate on PLUS, which is the first terminal of cap_cmim. The
+MINUS pin is a 2 um Metal5 tab on the left side of the bottom plate, clear of the MIM,
+because Magic takes the Metal5 under the MIM as the capacitor and would put a label there
+on the wrong net. Nothing else is drawn over the capacitor, since a PWell block or Recog
+shape makes the kit read it as a cap_rfcmim.
 
 The guard-ring slice runs its Metal1 rails, pSD and NWell to both side edges, so two
 slices placed side by side share rails and wells. Its Activ stops half an Act.b spacing
@@ -80,6 +87,12 @@ lef21 write a `;` after a `MACRO` name, which LEF does not have and lef21's own 
 refuses, so the generator removes it before the file is written. GDS dates are fixed,
 so a rebuilt file equals the last one byte for byte.
 
+The MIM drawer (`generator/src/mim.rs`) keeps its own rule values, read from the MIM,
+TopVia1, TopMetal1 and Metal5 keys. It places the Vmim cuts at the TopVia1 width and
+spacing, inset by the larger of MIM.d and TV1.d, so the TopMetal1 plate encloses every cut
+and still lies inside the MIM. It refuses a side below MIM.a, an area outside MIM.f and
+MIM.g, and a size whose top plate would be narrower than TM1.a, and it names the rule.
+
 You can build one cell with `generator/target/release/bcgen --out build bc_up_diode_s`.
 
 ## Sign-off
@@ -88,7 +101,8 @@ You can build one cell with `generator/target/release/bcgen --out build bc_up_di
 locked specification, `signoff/buslessclamp.limits.toml` and `signoff/window.toml`,
 which are copies of the project's locked files and are never edited here. The
 configuration adds the finger bench (`bench/finger.sp`), whose rows stand in for the
-logic check on the four finger cells.
+logic check on the four finger cells, and the trigger bench (`bench/trigger.sp`), which
+does the same for bc_test_cap_cmim.
 
 `bc_guard_ring` has no device and only supply ports, so a bench has nothing to measure
 on it. The command then reports it under logic as having no output and no logic to
@@ -114,6 +128,22 @@ The 8.3 nA/um bound is the 1 uA pad limit shared over the 120 um of gated PMOS o
 pad. The 350 nA bound is what the 1 uA leaves beside the local clamp's 0.65 uA at
 ff_hot (architecture, Circuit). You can run the bench alone with
 `signoff sim signoff/buslessclamp.toml finger --corner ff_hot`.
+
+## Trigger bench
+
+The trigger bench (`bench/trigger.sp`) steps the top plate of the extracted
+bc_test_cap_cmim by 10 mV with MINUS at 0 V and takes the charge over the step. Its post
+script (`bench/trigger_post.py`) divides that by a hand calculation (`bench/cmim_hand.py`),
+which reads the area term of the corner's capacitor setting in the kit's cornerCAP.lib and
+the perimeter term of the cmim_core model, and adds the extracted wiring capacitors on
+PLUS. Every figure of the MIM has a `cmim` prefix.
+
+| Row | Figure | Bound | Worst in `make test` |
+|---|---|---|---|
+| cmim_cap | 0 V capacitance of bc_test_cap_cmim over the hand figure | 0.9 to 1.1 | 1.0001 to 1.0007 |
+
+The bench stands in for the logic check on the test cell. You can run it alone with
+`signoff sim signoff/buslessclamp.toml trigger --corner ss`.
 
 ## Faults
 
