@@ -7,6 +7,7 @@ pub mod gdsio;
 pub mod geom;
 pub mod layers;
 pub mod lefio;
+pub mod mim;
 pub mod mos;
 pub mod rail;
 pub mod rules;
