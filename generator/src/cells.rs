@@ -6,6 +6,8 @@ use crate::cell::{Cell, PinUse};
 use crate::devices::{self, TapKind, Tech};
 use crate::geom::{grid_up, nm, Rect};
 use crate::layers::*;
+use crate::rppd::{self, RppdRules};
+use crate::rules::{Rules, RULE_FILE};
 
 /// Width of every guard and tap ring around a finger.
 pub const RING_WIDTH: i64 = 500;
@@ -16,7 +18,7 @@ pub const RAIL_WIDTH: i64 = 1000;
 /// Where the kit's pad cells declare their size, below the kit's folder.
 pub const IO_LEF: &str = "libs.ref/sg13g2_io/lef/sg13g2_io.lef";
 
-pub const NAMES: &[&str] = &["bc_down_diode_s", "bc_down_diode_l", "bc_up_diode_s", "bc_up_diode_l", "bc_guard_ring"];
+pub const NAMES: &[&str] = &["bc_down_diode_s", "bc_down_diode_l", "bc_up_diode_s", "bc_up_diode_l", "bc_guard_ring", "bc_test_rppd"];
 
 /// Finger sizes (width, length) in nm, as the schematics give them.
 pub fn finger_size(name: &str) -> Option<(i64, i64)> {
@@ -28,6 +30,11 @@ pub fn finger_size(name: &str) -> Option<(i64, i64)> {
         _ => None,
     }
 }
+
+/// Bars of the trigger resistor: count, width and body length in nm, as the schematic gives them.
+pub const TRIGGER_BARS: usize = 10;
+pub const TRIGGER_WIDTH: i64 = 500;
+pub const TRIGGER_LENGTH: i64 = 31_970;
 
 /// Pad pitch of sg13g2_io: the width of its analog pad cell in the kit's LEF.
 pub fn pad_pitch(kit_folder: &Path) -> Result<i64, String> {
@@ -53,6 +60,11 @@ pub fn build(name: &str, tech: &Tech, kit_folder: &Path) -> Result<Cell, String>
         "bc_down_diode_s" | "bc_down_diode_l" => down_diode(name, tech),
         "bc_up_diode_s" | "bc_up_diode_l" => up_diode(name, tech),
         "bc_guard_ring" => guard_ring(name, tech, pad_pitch(kit_folder)?),
+        "bc_test_rppd" => {
+            let rules = Rules::from_file(&kit_folder.join(RULE_FILE)).map_err(|e| e.to_string())?;
+            let rppd = RppdRules::new(&rules).map_err(|e| e.to_string())?;
+            test_rppd(name, tech, &rppd)?
+        }
         other => return Err(format!("no cell is called {other}")),
     };
     cell.to_origin();
@@ -138,4 +150,19 @@ fn guard_ring(name: &str, tech: &Tech, pitch: i64) -> Cell {
     cell.port("VDD", PinUse::Power, METAL1, &[vdd]);
     cell.port("VSS", PinUse::Ground, METAL1, &[vss]);
     cell
+}
+
+/// The trigger resistor of the rail clamp, its bars in series, inside a ptap guard ring on VSS.
+fn test_rppd(name: &str, tech: &Tech, rules: &RppdRules) -> Result<Cell, String> {
+    let mut cell = Cell::new(name);
+    let series = rppd::rppd_series(&mut cell, rules, 0, 0, TRIGGER_WIDTH, TRIGGER_LENGTH, TRIGGER_BARS)?;
+
+    // surround with the ring
+    let gap = rules.tie_space(tech.psd_pwell_enclosure);
+    let ring = devices::tap_ring(&mut cell, tech, series.outline.grown(gap), RING_WIDTH, TapKind::Substrate);
+
+    cell.port("A", PinUse::Signal, METAL1, &[series.ends[0]]);
+    cell.port("B", PinUse::Signal, METAL1, &[series.ends[1]]);
+    cell.port("VSS", PinUse::Ground, METAL1, &ring);
+    Ok(cell)
 }

@@ -7,4 +7,5 @@ pub mod gdsio;
 pub mod geom;
 pub mod layers;
 pub mod lefio;
+pub mod rppd;
 pub mod rules;

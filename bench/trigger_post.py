@@ -1,0 +1,94 @@
+#!/usr/bin/env python3
+# Trigger bench figures
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "study" / "sizing"))
+from trigger import ModelError, models_folder, section_parameter, trigger_resistance  # noqa: E402
+
+RPPD_BARS = 10
+RPPD_BAR_LENGTH_UM = 31.97
+FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+
+
+class BenchError(Exception):
+    pass
+
+
+def read_figures(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the deck's output {path}: {error.strerror}") from None
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = match.group(2)
+    return figures
+
+
+def figure(figures, name):
+    if name not in figures:
+        raise BenchError(f"the deck printed no {name}")
+    try:
+        value = float(figures[name])
+    except ValueError:
+        raise BenchError(f"the deck's {name} is '{figures[name]}', not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise BenchError(f"the deck's {name} is {value:g}, and only a positive resistance can be compared")
+    return value
+
+
+def rppd_section(res):
+    """The cornerRES.lib section of a corner's res setting; a corner without one is typical."""
+    setting = (res or "").strip().lower()
+    if setting in ("", "none", "typ"):
+        return "res_typ"
+    if setting in ("bcs", "wcs"):
+        return f"res_{setting}"
+    raise BenchError(f"unknown res setting '{res}'")
+
+
+def rppd_hand_kohm(res, temp_c, folder=None):
+    """The trigger resistor by hand: every bar with its own two heads."""
+    folder = folder or models_folder()
+    try:
+        text = (folder / "cornerRES.lib").read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the kit's cornerRES.lib: {error.strerror}") from None
+    sheet = section_parameter(text, rppd_section(res), "rsh_rppd")
+    return RPPD_BARS * trigger_resistance(sheet, RPPD_BAR_LENGTH_UM, temp_c) / 1e3
+
+
+def rppd_results(figures, hand_kohm):
+    simulated = figure(figures, "rppd_res_kohm")
+    return [f"rppd_hand_kohm = {hand_kohm:.6g}", f"rppd_res_ratio = {simulated / hand_kohm:.6g}"]
+
+
+def main():
+    try:
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_TEMP") if not os.environ.get(name)]
+        if missing:
+            raise BenchError(f"{', '.join(missing)} not set")
+        run_dir = Path(os.environ["SIGNOFF_DIR"])
+        res = os.environ.get("SIGNOFF_RES", "")
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
+        print(f"trigger_post: res {res or 'typ'} at {temp_c:g} C, {run_dir}", file=sys.stderr)
+
+        figures = read_figures(run_dir / "run.log")
+        lines = rppd_results(figures, rppd_hand_kohm(res, temp_c))
+    except (BenchError, ModelError, ValueError) as error:
+        print(f"trigger_post: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -6,9 +6,10 @@ each pad and a shared rail clamp inside the macro, tiled at the 80 um pad pitch 
 sg13g2_io. The design is the local-clamp arrangement of the article "ESD solutions for
 high-speed SerDes" (its Figures 7 and 12), built from the devices that the kit models.
 
-This release holds the generator, the first five leaf cells and the sizing study that
-sets the devices the library will draw. The clamps, the slices and the macro follow.
-Every part that is not built yet has a row in `signoff/pending`.
+This release holds the generator, the first five leaf cells, a test cell of the rail
+clamp's trigger resistor and the sizing study that sets the devices the library will
+draw. The clamps, the slices and the macro follow. Every part that is not built yet has a
+row in `signoff/pending`.
 
 ## Set-up and use
 
@@ -38,6 +39,7 @@ ports labelled on Metal1 in the top cell.
 | bc_up_diode_s | PAD VDD | one gated sg13_lv_pmos finger, W 5 um, L 0.18 um, in an ntap ring | 2.76 x 7.25 |
 | bc_up_diode_l | PAD VDD | one gated sg13_lv_pmos finger, W 10 um, L 0.18 um, in an ntap ring | 2.76 x 12.27 |
 | bc_guard_ring | VDD VSS | ptap rail on VSS and ntap rail on VDD, one pad pitch wide | 80.00 x 2.75 |
+| bc_test_rppd | A B VSS | the trigger resistor, ten rppd bars of 0.5 x 31.97 um in series, in a ptap guard ring | 34.93 x 9.12 |
 
 The sizes are those that `make` prints. The up diode is the P+/NWell drain junction of a
 PMOS whose gate, source and well are on VDD, so the PSP model conducts it forward. A
@@ -55,6 +57,12 @@ The guard-ring slice runs its Metal1 rails, pSD and NWell to both side edges, so
 slices placed side by side share rails and wells. Its Activ stops half an Act.b spacing
 from each side (and NW.e inside the well), so the abutted tie diffusion keeps its
 spacing.
+
+The trigger resistor is drawn as the rail clamp will draw it. Its bars lie along x, one
+above the other, and Metal1 jumpers join their heads at alternate ends, so the bends are
+metal and each bar is a straight rppd whose width and length LVS reads exactly. A bend in
+the poly would be extracted up to 2 w longer for each bend. A is the low-x head of the
+bottom bar and B the low-x head of the top bar.
 
 ## Views
 
@@ -80,6 +88,15 @@ lef21 write a `;` after a `MACRO` name, which LEF does not have and lef21's own 
 refuses, so the generator removes it before the file is written. GDS dates are fixed,
 so a rebuilt file equals the last one byte for byte.
 
+The rppd drawer (`generator/src/rppd.rs`) reads its own rules (Rppd, Sal, Gat, Cnt, M1,
+pSD and EXTB keys) and draws GatPoly heads, a PolyRes body under SalBlock, pSD and EXTBlock
+over the whole bar, and one row of square contacts with Metal1 on each head. The contact
+row sits exactly Rppd.c from the SalBlock edge, because the deck checks that space as a
+maximum too. No contact bar is drawn, so the CntB rules do not apply. A width below
+Rppd.a or a body length below Rppd.e is refused with a message that names the rule. In a
+series resistor one SalBlock, pSD and EXTBlock cover the whole stack, and the bars are
+spaced by the larger of Gat.b and M1.e.
+
 You can build one cell with `generator/target/release/bcgen --out build bc_up_diode_s`.
 
 ## Sign-off
@@ -93,7 +110,8 @@ logic check on the four finger cells.
 `bc_guard_ring` has no device and only supply ports, so a bench has nothing to measure
 on it. The command then reports it under logic as having no output and no logic to
 simulate, and the original check passes it over as a cell with no device. It is still
-judged by drc, lvs (no devices, two ports), pex, lef and rebuilt.
+judged by drc, lvs (no devices, two ports), pex, lef and rebuilt. The trigger bench
+(`bench/trigger.sp`) stands in for the logic check on `bc_test_rppd`.
 
 ## Finger bench
 
@@ -114,6 +132,24 @@ The 8.3 nA/um bound is the 1 uA pad limit shared over the 120 um of gated PMOS o
 pad. The 350 nA bound is what the 1 uA leaves beside the local clamp's 0.65 uA at
 ff_hot (architecture, Circuit). You can run the bench alone with
 `signoff sim signoff/buslessclamp.toml finger --corner ff_hot`.
+
+## Trigger bench
+
+The trigger bench holds A of the extracted `bc_test_rppd` at 1 V over B, with VSS on
+ground, and takes the DC current into B at every corner. Its post script
+(`bench/trigger_post.py`) divides the resistance by a hand calculation from the kit's model
+values. It reuses the sizing study's rppd terms (`study/sizing/trigger.py`): rsh_rppd of the
+corner's section of cornerRES.lib (260, 234 and 286 ohm at typ, bcs and wcs) over the width
+widened by 12 nm, the two temperature terms, and 35e-6 ohm m over w for each head, summed
+over the ten bars. Every figure of this resistor begins with `rppd`.
+
+| Row | Figure | Bound | Worst in `make test` |
+|---|---|---|---|
+| rppd_res_ratio | DC resistance from A to B at 1 V, over the hand figure | 0.95 to 1.05 | 0.9993 (ss and ff_hot) |
+
+The extracted resistance is 163.7 kOhm at tt. The band allows for the 1% that LVS allows on
+sizes, and it fails a bar that is lost or added. You can run the bench alone with
+`signoff sim signoff/buslessclamp.toml trigger --corner tt`.
 
 ## Faults
 
