@@ -10,4 +10,5 @@ pub mod lefio;
 pub mod mim;
 pub mod mos;
 pub mod rail;
+pub mod rppd;
 pub mod rules;

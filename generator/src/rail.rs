@@ -1,6 +1,7 @@
 //! Rail clamp halves
 
 use crate::cell::{Cell, PinUse};
+use crate::cells::{TRIGGER_BARS, TRIGGER_LENGTH, TRIGGER_WIDTH};
 use crate::devices::{self, TapKind, Tech};
 use crate::geom::{grid_up, Rect};
 use crate::layers::*;
@@ -25,11 +26,8 @@ pub const VSS_RAIL_HEIGHT: i64 = crate::cells::RING_WIDTH;
 /// Space kept between blocks of one half (nm).
 pub const BLOCK_GAP: i64 = 1_000;
 
-/// Trigger devices (nm): one cap_cmim in each half, and the resistor in the left half as bars in series.
+/// Side of the cap_cmim in each half (nm); the resistor's bars are those of bc_test_rppd.
 pub const MIM_SIDE: i64 = 36_500;
-pub const TRIGGER_BARS: usize = 10;
-pub const TRIGGER_WIDTH: i64 = 500;
-pub const TRIGGER_LENGTH: i64 = 31_970;
 
 /// Room left of the MIM's bottom plate for the Metal5 landings of VDD and TRIG (nm).
 pub const LANDING_ROOM: i64 = 2_300;
@@ -224,7 +222,10 @@ fn is_pin(layer: Layer) -> bool {
 
 /// Via1 cuts filling `area`, which is Metal1 below and Metal2 above.
 fn via1_in(cell: &mut Cell, back: &Back, area: Rect) {
-    let cuts = Back::cuts(area.grown(-back.via1_endcap), back.via1_size, back.via1_space, back.via1_array_space, back.via1_array_count);
+    // keep the endcap along the longer side only, as V1.c and V1.c1 allow
+    let (across, along) = (back.via1_enclosure, back.via1_endcap);
+    let inner = if area.width() < area.height() { area.grown_xy(-across, -along) } else { area.grown_xy(-along, -across) };
+    let cuts = Back::cuts(inner, back.via1_size, back.via1_space, back.via1_array_space, back.via1_array_count);
     assert!(!cuts.is_empty(), "a Via1 landing of {area} holds no cut");
     cell.rects(VIA1, &cuts);
     cell.rect(METAL1, area);

@@ -6,9 +6,10 @@ each pad and a shared rail clamp inside the macro, tiled at the 80 um pad pitch 
 sg13g2_io. The design is the local-clamp arrangement of the article "ESD solutions for
 high-speed SerDes" (its Figures 7 and 12), built from the devices that the kit models.
 
-This release holds the generator, the first five leaf cells, a test cell of the trigger
-capacitor and the sizing study that sets the devices the library will draw. The clamps, the slices and the macro follow.
-Every part that is not built yet has a row in `signoff/pending`.
+This release holds the generator, the first five leaf cells, the rail clamp, test cells of
+its trigger capacitor and resistor, and the sizing study that sets the devices the library
+will draw. The pad clamps, the slices and the macro follow. Every part that is not built
+yet has a row in `signoff/pending`.
 
 ## Set-up and use
 
@@ -39,6 +40,7 @@ ports labelled in the top cell, on Metal1 unless the table says otherwise.
 | bc_up_diode_l | PAD VDD | one gated sg13_lv_pmos finger, W 10 um, L 0.18 um, in an ntap ring | 2.76 x 12.27 |
 | bc_guard_ring | VDD VSS | ptap rail on VSS and ntap rail on VDD, one pad pitch wide | 80.00 x 2.75 |
 | bc_test_cap_cmim | PLUS (TopMetal1) MINUS (Metal5) | one cap_cmim, 36.5 x 36.5 um, as the rail clamp draws in each half | 39.70 x 37.70 |
+| bc_test_rppd | A B VSS | the trigger resistor, ten rppd bars of 0.5 x 31.97 um in series, in a ptap guard ring | 34.93 x 9.12 |
 
 The sizes are those that `make` prints. The up diode is the P+/NWell drain junction of a
 PMOS whose gate, source and well are on VDD, so the PSP model conducts it forward. A
@@ -57,6 +59,12 @@ MINUS pin is a 2 um Metal5 tab on the left side of the bottom plate, clear of th
 because Magic takes the Metal5 under the MIM as the capacitor and would put a label there
 on the wrong net. Nothing else is drawn over the capacitor, since a PWell block or Recog
 shape makes the kit read it as a cap_rfcmim.
+
+The trigger resistor is drawn as the rail clamp will draw it. Its bars lie along x, one
+above the other, and Metal1 jumpers join their heads at alternate ends, so the bends are
+metal and each bar is a straight rppd whose width and length LVS reads exactly. A bend in
+the poly would be extracted up to 2 w longer for each bend. A is the low-x head of the
+bottom bar and B the low-x head of the top bar.
 
 The guard-ring slice runs its Metal1 rails, pSD and NWell to both side edges, so two
 slices placed side by side share rails and wells. Its Activ stops half an Act.b spacing
@@ -93,6 +101,15 @@ spacing, inset by the larger of MIM.d and TV1.d, so the TopMetal1 plate encloses
 and still lies inside the MIM. It refuses a side below MIM.a, an area outside MIM.f and
 MIM.g, and a size whose top plate would be narrower than TM1.a, and it names the rule.
 
+The rppd drawer (`generator/src/rppd.rs`) reads its own rules (Rppd, Sal, Gat, Cnt, M1,
+pSD and EXTB keys) and draws GatPoly heads, a PolyRes body under SalBlock, pSD and EXTBlock
+over the whole bar, and one row of square contacts with Metal1 on each head. The contact
+row sits exactly Rppd.c from the SalBlock edge, because the deck checks that space as a
+maximum too. No contact bar is drawn, so the CntB rules do not apply. A width below
+Rppd.a or a body length below Rppd.e is refused with a message that names the rule. In a
+series resistor one SalBlock, pSD and EXTBlock cover the whole stack, and the bars are
+spaced by the larger of Gat.b and M1.e.
+
 You can build one cell with `generator/target/release/bcgen --out build bc_up_diode_s`.
 
 ## Sign-off
@@ -102,7 +119,7 @@ locked specification, `signoff/buslessclamp.limits.toml` and `signoff/window.tom
 which are copies of the project's locked files and are never edited here. The
 configuration adds the finger bench (`bench/finger.sp`), whose rows stand in for the
 logic check on the four finger cells, and the trigger bench (`bench/trigger.sp`), which
-does the same for bc_test_cap_cmim.
+does the same for bc_test_cap_cmim and bc_test_rppd.
 
 `bc_guard_ring` has no device and only supply ports, so a bench has nothing to measure
 on it. The command then reports it under logic as having no output and no logic to
@@ -138,9 +155,18 @@ which reads the area term of the corner's capacitor setting in the kit's cornerC
 the perimeter term of the cmim_core model, and adds the extracted wiring capacitors on
 PLUS. Every figure of the MIM has a `cmim` prefix.
 
+The same bench holds A of the extracted `bc_test_rppd` at 1 V over B, with VSS on
+ground, and takes the DC current into B. The post script divides the resistance by a hand
+calculation from the kit's model values. It reuses the sizing study's rppd terms
+(`study/sizing/trigger.py`): rsh_rppd of the corner's section of cornerRES.lib (260, 234
+and 286 ohm at typ, bcs and wcs) over the width widened by 12 nm, the two temperature
+terms, and 35e-6 ohm m over w for each head, summed over the ten bars. Every figure of
+this resistor begins with `rppd`.
+
 | Row | Figure | Bound | Worst in `make test` |
 |---|---|---|---|
 | cmim_cap | 0 V capacitance of bc_test_cap_cmim over the hand figure | 0.9 to 1.1 | 1.0001 to 1.0007 |
+| rppd_res_ratio | DC resistance from A to B at 1 V, over the hand figure | 0.95 to 1.05 | 0.9993 to 1.0006 |
 
 The bench stands in for the logic check on the test cell. You can run it alone with
 `signoff sim signoff/buslessclamp.toml trigger --corner ss`.
