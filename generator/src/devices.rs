@@ -8,7 +8,9 @@ use crate::rules::{RuleError, Rules};
 /// Rule values the drawers use, all read from the kit at run time (nm).
 #[derive(Clone, Debug)]
 pub struct Tech {
+    pub activ_width: i64,
     pub activ_space: i64,
+    pub gate_length: i64,
     pub cont_size: i64,
     pub cont_space: i64,
     pub cont_array_space: i64,
@@ -34,7 +36,9 @@ pub struct Tech {
 impl Tech {
     pub fn new(rules: &Rules) -> Result<Tech, RuleError> {
         Ok(Tech {
+            activ_width: rules.nm("Act.a")?,
             activ_space: rules.nm("Act.b")?,
+            gate_length: rules.nm("Gat.a")?,
             cont_size: rules.nm("Cnt.a")?,
             cont_space: rules.nm("Cnt.b")?,
             cont_array_space: rules.nm("Cnt.b1")?,

@@ -118,7 +118,16 @@ pub struct MosArray {
 
 /// `fingers` gates of `width` x `length` over one Activ, sources and drains alternating from the left
 /// and shared between neighbours, the gates joined by a poly bus below the channel.
-pub fn mos_array(cell: &mut Cell, tech: &Tech, channel: Channel, width: i64, length: i64, fingers: usize) -> MosArray {
+pub fn mos_array(cell: &mut Cell, tech: &Tech, channel: Channel, width: i64, length: i64, fingers: usize) -> Result<MosArray, String> {
+    if fingers == 0 {
+        return Err("a MOS array needs at least one finger".into());
+    }
+    if length < tech.gate_length {
+        return Err(format!("gate length {} nm is below Gat.a ({} nm)", length, tech.gate_length));
+    }
+    if width < tech.activ_width.max(tech.cont_size + 2 * tech.activ_cont_enclosure) {
+        return Err(format!("finger width {} nm holds no contact or is below Act.a ({} nm)", width, tech.activ_width));
+    }
     let end = tech.activ_cont_enclosure + tech.cont_size + tech.activ_cont_poly_space;
     let inner = 2 * tech.activ_cont_poly_space + tech.cont_size;
     let count = fingers as i64;
@@ -176,7 +185,7 @@ pub fn mos_array(cell: &mut Cell, tech: &Tech, channel: Channel, width: i64, len
         cell.rect(PSD, implant);
         outline = outline.union(&implant);
     }
-    MosArray { activ, sources, drains, gate_metal, outline }
+    Ok(MosArray { activ, sources, drains, gate_metal, outline })
 }
 
 /// The smallest width of a metal strip that holds one cut of `size` with its endcap on both sides.

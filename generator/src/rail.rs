@@ -78,9 +78,9 @@ pub struct RingedMos {
 }
 
 /// An NMOS array in a ptap ring, or a PMOS array in an ntap ring inside its NWell.
-pub fn ringed_mos(tech: &Tech, channel: Channel, width: i64, length: i64, fingers: usize) -> RingedMos {
+pub fn ringed_mos(tech: &Tech, channel: Channel, width: i64, length: i64, fingers: usize) -> Result<RingedMos, String> {
     let mut cell = Cell::new("part");
-    let array = mos::mos_array(&mut cell, tech, channel, width, length, fingers);
+    let array = mos::mos_array(&mut cell, tech, channel, width, length, fingers)?;
     let ring_width = crate::cells::RING_WIDTH;
     let (inner, kind) = match channel {
         Channel::N => {
@@ -100,7 +100,7 @@ pub fn ringed_mos(tech: &Tech, channel: Channel, width: i64, length: i64, finger
         cell.rect(NWELL, well);
         outer = well;
     }
-    RingedMos { cell, array, ring, outer }
+    Ok(RingedMos { cell, array, ring, outer })
 }
 
 /// Strips of Metal2 over each column, joined to the metal below by a line of Via1.
@@ -133,7 +133,7 @@ pub fn half(kit: &Kit, side: Half, height: i64) -> Result<Cell, String> {
     cell.rect(METAL2, trig_rail);
 
     // clamp fingers, their ring sitting on the VSS rail
-    let clamp = ringed_mos(tech, Channel::N, CLAMP_WIDTH, CLAMP_LENGTH, CLAMP_FINGERS);
+    let clamp = ringed_mos(tech, Channel::N, CLAMP_WIDTH, CLAMP_LENGTH, CLAMP_FINGERS)?;
     let dx = ROUTE_X0 + ROUTE_WIDTH + BLOCK_GAP - clamp.outer.x0;
     let dy = -clamp.outer.y0;
     let clamp_outer = clamp.outer.shifted(dx, dy);
@@ -244,8 +244,8 @@ struct Inverter {
 fn inverter(cell: &mut Cell, kit: &Kit, area: Rect, vdd_rail: Rect, clamp_outer: Rect) -> Result<Inverter, String> {
     let tech = kit.tech;
     let back = &kit.back;
-    let nmos = ringed_mos(tech, Channel::N, INVERTER_WIDTH, INVERTER_LENGTH, 1);
-    let pmos = ringed_mos(tech, Channel::P, INVERTER_WIDTH, INVERTER_LENGTH, 1);
+    let nmos = ringed_mos(tech, Channel::N, INVERTER_WIDTH, INVERTER_LENGTH, 1)?;
+    let pmos = ringed_mos(tech, Channel::P, INVERTER_WIDTH, INVERTER_LENGTH, 1)?;
 
     // align both arrays, the NMOS ring on the left edge of the area
     let n_dx = area.x0 - nmos.outer.x0;
