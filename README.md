@@ -41,6 +41,7 @@ ports labelled in the top cell, on Metal1 unless the table says otherwise.
 | bc_guard_ring | VDD VSS | ptap rail on VSS and ntap rail on VDD, one pad pitch wide | 80.00 x 2.75 |
 | bc_test_cap_cmim | PLUS (TopMetal1) MINUS (Metal5) | one cap_cmim, 36.5 x 36.5 um, as the rail clamp draws in each half | 39.70 x 37.70 |
 | bc_test_rppd | A B VSS | the trigger resistor, ten rppd bars of 0.5 x 31.97 um in series, in a ptap guard ring | 34.93 x 9.12 |
+| bc_rail_clamp | VDD (Metal2) TRIG (Metal2) TRIGB (Metal2) VSS | the GCNMOS rail clamp with its trigger and the TRIGB inverter, in two halves of one pad pitch | 160.00 x 37.70 |
 
 The sizes are those that `make` prints. The up diode is the P+/NWell drain junction of a
 PMOS whose gate, source and well are on VDD, so the PSP model conducts it forward. A
@@ -65,6 +66,32 @@ above the other, and Metal1 jumpers join their heads at alternate ends, so the b
 metal and each bar is a straight rppd whose width and length LVS reads exactly. A bend in
 the poly would be extracted up to 2 w longer for each bend. A is the low-x head of the
 bottom bar and B the low-x head of the top bar.
+
+The rail clamp is drawn as two halves of one pad pitch each, because the macro holds one
+half in each column. Each half has 25 sg13_lv_nmos fingers of W 10 um and L 0.13 um with
+shared sources and drains in a ptap ring, and one cap_cmim of 36.5 x 36.5 um from VDD to
+TRIG. The left half also holds the trigger resistor (ten rppd bars of 0.5 x 31.97 um in
+series, in a ptap ring), and the right half the TRIGB inverter (one sg13_lv_nmos and one
+sg13_lv_pmos finger of W 10 um). The two capacitors give the 4.0 pF of the chosen sizing
+(`doc/sizing.rst`) to within 0.2 %. The halves meet at their side edges on three rails
+that run edge to edge: VSS on Metal1 and TRIG along the bottom, and VDD on Metal2 above
+the clamp fingers. TRIGB leaves the right half at its top edge on Metal2.
+
+| Layer | Use in bc_rail_clamp |
+|---|---|
+| Metal1, Metal2 | devices, rails and the TRIG route at each half's left edge |
+| Metal3, Metal4 | only the via landings beside each MIM, so the macro's VDD and VSS straps can pass |
+| Metal5 | the MIM's bottom plate (VDD) and the TRIG landing beside it |
+| TopMetal1 | the MIM's top plate (TRIG) |
+| TopMetal2 | free |
+
+The cell is 37.7 um tall, so each MIM with its Metal5 plate fits in the 38 um band of the
+ring's vdd and vss rails. Each plate is reached from its left side through a 2.3 um landing,
+clear of the MIM, because Magic takes the Metal5 under a MIM as the capacitor. The clamp
+fingers are drawn with minimum contacted pitch and 0.26 um Metal1 and Metal2 columns. The
+models have no snapback or metal current limit, so the benches do not judge that width.
+The current rules for ESD paths belong to the slice model (`rules/esd_current.toml`, step 4
+of the architecture's order of work).
 
 The guard-ring slice runs its Metal1 rails, pSD and NWell to both side edges, so two
 slices placed side by side share rails and wells. Its Activ stops half an Act.b spacing
