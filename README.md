@@ -88,7 +88,7 @@ You can build one cell with `generator/target/release/bcgen --out build bc_up_di
 locked specification, `signoff/buslessclamp.limits.toml` and `signoff/window.toml`,
 which are copies of the project's locked files and are never edited here. The
 configuration adds the finger bench (`bench/finger.sp`), whose rows stand in for the
-logic check on the four finger cells.
+logic check on the four finger cells, and the three benches of the rail clamp.
 
 `bc_guard_ring` has no device and only supply ports, so a bench has nothing to measure
 on it. The command then reports it under logic as having no output and no logic to
@@ -114,6 +114,46 @@ The 8.3 nA/um bound is the 1 uA pad limit shared over the 120 um of gated PMOS o
 pad. The 350 nA bound is what the 1 uA leaves beside the local clamp's 0.65 uA at
 ff_hot (architecture, Circuit). You can run the bench alone with
 `signoff sim signoff/buslessclamp.toml finger --corner ff_hot`.
+
+## Rail clamp benches
+
+Three benches measure `bc_rail_clamp` (ports VDD TRIG TRIGB VSS) through its ports alone,
+so they run unchanged on the extracted netlist once the layout exists. Until then you can
+run them on the schematic, for example with
+`signoff sim signoff/buslessclamp.toml ramp --corner ff_hot --schematic`. Give one corner
+at a time. Over several corners signoff refuses the locked rows leak_vdd, ramp and edge,
+because their decks hold VDD at fixed values and the locked rows give no reason for it.
+
+| Bench | Circuit | Figures |
+|---|---|---|
+| leak (`bench/leak.sp`) | VDD at a fixed 1.32 V, both pads at 0 V, TRIG and TRIGB left to the cell | `vdd_ua`, `rail_vdd_ua`, `rail_share`, `pad_vdd_ua`, `rail_ratio` |
+| ramp (`bench/ramp.sp`) | VDD ramps from 0 to 1.32 V in 10 us, then in 1 us | `clamp_ua`, `fast_clamp_ua`, `rail_vdd_ua`, `trig_peak_v`, `trig_ratio` |
+| edge (`bench/edge.sp`) | 500 V HBM zap into VDD with 100 pF from VDD to VSS | `on_ns` |
+
+The leak bench places the pad devices that exist, 24 `bc_up_diode_s` fingers and one
+`bc_down_diode_s` on each pad, so `vdd_ua` holds the rail clamp and the 48 gated PMOS
+fingers. The local clamps and the VDD-to-pad clamps will be added with their cells.
+`rail_share` is the rail clamp's current over the 10 uA of leak_vdd.
+
+The clamp's channel current on the ramp is taken from a replica of the clamp device
+(W 500 um, L 0.13 um, 50 fingers), whose gate follows TRIG through a unity VCVS. The edge
+is the first time at which the current out of the cell's VSS port reaches half the source
+current, passing over points where the source carries under 1 % of 500 V / 1.5 kOhm. The
+edge run stops at 100 ns in 10 ps steps, because only the first crossing counts. A run
+that never crosses reports its end time, so it misses the row.
+
+| Row | Figure | Bound | Worst on the schematic |
+|---|---|---|---|
+| leak_vdd | `leak.vdd_ua`, 25 and 125 C | 10 uA | 8.06 uA (ff_hot, 125 C) |
+| ramp | `ramp.clamp_ua` | 100 uA | 74.1 uA (ff_hot) |
+| ramp_fast (stretch) | `ramp.fast_clamp_ua` | 100 uA | 76.8 mA (ff_hot) |
+| edge | `edge.on_ns` | 2 ns | 1.22 ns (ss) |
+| leak_rail_device | `leak.rail_ratio`, the cell's rail current over a lone clamp device, 25 and 125 C | 0.95 to 1.2 | 1.023 to 1.059 |
+| ramp_trig_hand | `ramp.trig_ratio`, the TRIG peak of the 10 us ramp over slope times RC | 0.8 to 1.2 | 1.044 to 1.061 |
+
+The hand RC of ramp_trig_hand comes from the kit's rsh_rppd and cap_carea at the corner,
+for the schematic's ten rppd bars of 0.5 x 31.97 um and two cap_cmim plates of
+36.5 x 36.5 um. Both cross-check bands fail a factor of 2 either way.
 
 ## Faults
 
