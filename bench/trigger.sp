@@ -21,15 +21,15 @@ vrppd_a rppd_a 0 {vrppd}
 vrppd_b rppd_b 0 0
 xrppd rppd_a rppd_b 0 bc_test_rppd
 
+* run one transient, in which the resistor sits at its DC bias throughout
 .tran 5p {tto+0.1n} 0 20p
-.dc vrppd_a 0 {vrppd} {vrppd/2}
 
 * measure charge over swing in fF
 .meas tran cmim_charge integ i(vcmim_plus) from={tfrom} to={tto}
 .meas tran cmim_cap_ff param='-1e15*cmim_charge/vstep'
 
 * measure the resistance in kOhm
-.meas dc rppd_current find i(vrppd_b) at={vrppd}
-.meas dc rppd_res_kohm param='1e-3*vrppd/rppd_current'
+.meas tran rppd_current find i(vrppd_b) at={tto}
+.meas tran rppd_res_kohm param='1e-3*vrppd/rppd_current'
 
 .end

@@ -71,10 +71,14 @@ def test_missing_figure_fails():
 
 
 def test_script_reads_the_run_log(tmp_path):
-    (tmp_path / "run.log").write_text("rppd_current        =  6.1089e-06\nrppd_res_kohm       =  163.696\n")
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_TEMP="25", SIGNOFF_RES="")
+    (tmp_path / "run.log").write_text("rppd_current        =  6.1089e-06\nrppd_res_kohm       =  163.696\n"
+                                      "cmim_cap_ff         =  2.01278e+03\n")
+    netlist = ROOT / "tests" / "cases" / "cmim" / "cells.spice"
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_TEMP="25", SIGNOFF_RES="",
+                       SIGNOFF_NETLIST=str(netlist), SIGNOFF_CAP="typ")
     done = subprocess.run([sys.executable, str(ROOT / "bench" / "trigger_post.py")], env=environment,
                           capture_output=True, text=True)
     print(done.stderr.strip())
     assert done.returncode == 0, done.stderr
     assert "rppd_res_ratio = " in done.stdout
+    assert "cmim_cap_ratio = " in done.stdout

@@ -21,7 +21,6 @@ pub const INVERTER_LENGTH: i64 = 130;
 
 /// Rails of each half, shared with its neighbour at the side edges (nm).
 pub const RAIL_HEIGHT: i64 = 1_000;
-pub const VSS_RAIL_HEIGHT: i64 = crate::cells::RING_WIDTH;
 
 /// Space kept between blocks of one half (nm).
 pub const BLOCK_GAP: i64 = 1_000;
@@ -126,21 +125,21 @@ pub fn half(kit: &Kit, side: Half, height: i64) -> Result<Cell, String> {
         Half::Right => "bc_rail_clamp_right",
     });
 
-    // rails
-    let vss_rail = Rect::new(0, 0, width, VSS_RAIL_HEIGHT);
-    let trig_rail = Rect::new(0, 0, width, RAIL_HEIGHT);
-    cell.rect(METAL1, vss_rail);
-    cell.rect(METAL2, trig_rail);
-
-    // clamp fingers, their ring sitting on the VSS rail
+    // clamp fingers, the implant of their ring on the bottom edge
     let clamp = ringed_mos(tech, Channel::N, CLAMP_WIDTH, CLAMP_LENGTH, CLAMP_FINGERS)?;
     let dx = ROUTE_X0 + ROUTE_WIDTH + BLOCK_GAP - clamp.outer.x0;
-    let dy = -clamp.outer.y0;
+    let dy = -clamp.cell.bbox().map_or(clamp.outer.y0, |frame| frame.y0);
     let clamp_outer = clamp.outer.shifted(dx, dy);
     let ring_inner_top = clamp.ring[1].y0 + dy;
     let sources: Vec<Rect> = clamp.array.sources.iter().map(|r| r.shifted(dx, dy)).collect();
     let drains: Vec<Rect> = clamp.array.drains.iter().map(|r| r.shifted(dx, dy)).collect();
     let gate = clamp.array.gate_metal.shifted(dx, dy);
+
+    // rails, VSS over the ring's bottom side
+    let vss_rail = Rect::new(0, 0, width, clamp.ring[0].y1 + dy);
+    let trig_rail = Rect::new(0, 0, width, RAIL_HEIGHT);
+    cell.rect(METAL1, vss_rail);
+    cell.rect(METAL2, trig_rail);
     merge(&mut cell, clamp.cell, dx, dy);
 
     // sources up to the ring
@@ -167,7 +166,7 @@ pub fn half(kit: &Kit, side: Half, height: i64) -> Result<Cell, String> {
     cell.rect(METAL2, Rect::new(gate.x0, 0, gate.x1, gate.y1));
 
     // TRIG route up the left edge
-    let route_bottom = VSS_RAIL_HEIGHT + back.metal1_space.max(BLOCK_GAP / 2);
+    let route_bottom = vss_rail.y1 + back.metal1_space.max(BLOCK_GAP / 2);
     let above = vdd_rail.y1 + BLOCK_GAP;
     let route_foot = Rect::new(ROUTE_X0, 0, ROUTE_X0 + ROUTE_WIDTH, route_bottom + ROUTE_WIDTH);
     cell.rect(METAL2, route_foot);
