@@ -23,7 +23,12 @@ Drawn sizes
      - sg13_lv_nmos, W 500 um, L 0.13 um, 50 fingers of 10 um
    * - Trigger
      - cap_cmim 51.6 x 51.6 um (4.00 pF at tt), rppd 0.5 x 319.7 um
-       (162.4 kOhm at tt), RC 0.65 us at tt, 0.52 to 0.80 us over the corners
+       (162.4 kOhm at tt), RC 0.65 us at tt, 0.52 to 0.80 us over the corners.
+       bc_rail_clamp draws the capacitor as two cap_cmim of 36.5 x 36.5 um,
+       one in each half, so that each fits in the 38 um band of the ring's vdd
+       and vss rails (4.01 pF at tt), and the resistor as ten straight bars of
+       0.5 x 31.97 um in series (163.7 kOhm at tt, with a head at each end of
+       each bar)
    * - Trigger inverter
      - sg13_lv_pmos and sg13_lv_nmos, W 10 um each, L 0.13 um
    * - Local clamp, each pad

@@ -200,12 +200,17 @@ The bench stands in for the logic check on the test cell. You can run it alone w
 
 ## Rail clamp benches
 
-Three benches measure `bc_rail_clamp` (ports VDD TRIG TRIGB VSS) through its ports alone,
-so they run unchanged on the extracted netlist once the layout exists. Until then you can
-run them on the schematic, for example with
-`signoff sim signoff/buslessclamp.toml ramp --corner ff_hot --schematic`. Give one corner
-at a time. Over several corners signoff refuses the locked rows leak_vdd, ramp and edge,
-because their decks hold VDD at fixed values and the locked rows give no reason for it.
+Three benches measure the extracted `bc_rail_clamp` (ports VDD TRIG TRIGB VSS) through
+its ports alone, at all five corners. You can run one alone, for example with
+`signoff sim signoff/buslessclamp.toml ramp --corner ff_hot`.
+
+Sign-off refuses the locked rows leak_vdd, ramp and edge over several corners, because
+their decks hold VDD at the fixed 1.32 V that the specification names, or leave it
+unpowered in the zap, and the locked rows give no reason for it. Each of them stays open
+in `signoff/pending` with a reason that starts with `tool:`, and a row of the project's own
+judges the same figure against the same bound in its place: leak_vdd_at_1v32,
+ramp_to_1v32 and edge_unpowered. The stretch row ramp_fast is refused the same way, so it
+has no extracted figure yet. Fault gate_leak_50k is judged on leak_vdd_at_1v32.
 
 | Bench | Circuit | Figures |
 |---|---|---|
@@ -225,14 +230,16 @@ current, passing over points where the source carries under 1 % of 500 V / 1.5 k
 edge run stops at 100 ns in 10 ps steps, because only the first crossing counts. A run
 that never crosses reports its end time, so it misses the row.
 
-| Row | Figure | Bound | Worst on the schematic |
+| Row | Figure | Bound | Worst in `make test` |
 |---|---|---|---|
-| leak_vdd | `leak.vdd_ua`, 25 and 125 C | 10 uA | 8.06 uA (ff_hot, 125 C) |
-| ramp | `ramp.clamp_ua` | 100 uA | 74.1 uA (ff_hot) |
-| ramp_fast (stretch) | `ramp.fast_clamp_ua` | 100 uA | 76.8 mA (ff_hot) |
-| edge | `edge.on_ns` | 2 ns | 1.22 ns (ss) |
-| leak_rail_device | `leak.rail_ratio`, the cell's rail current over a lone clamp device, 25 and 125 C | 0.95 to 1.2 | 1.023 to 1.059 |
-| ramp_trig_hand | `ramp.trig_ratio`, the TRIG peak of the 10 us ramp over slope times RC | 0.8 to 1.2 | 1.044 to 1.061 |
+| leak_vdd_at_1v32 (for leak_vdd) | `leak.vdd_ua`, 25 and 125 C | 10 uA | 7.99 uA (ff_hot, 125 C) |
+| ramp_to_1v32 (for ramp) | `ramp.clamp_ua` | 100 uA | 75.8 uA (ff_hot) |
+| edge_unpowered (for edge) | `edge.on_ns` | 2 ns | 1.23 ns (ss) |
+| leak_rail_device | `leak.rail_ratio`, the cell's rail current over a lone clamp device, 25 and 125 C | 0.95 to 1.2 | 1.019 to 1.043 |
+| ramp_trig_hand | `ramp.trig_ratio`, the TRIG peak of the 10 us ramp over slope times RC | 0.8 to 1.2 | 1.056 to 1.074 |
+
+On the schematic the 1 us ramp of the stretch row ramp_fast draws 76.8 mA at ff_hot
+(`signoff sim ... ramp --corner ff_hot --schematic`), as the sizing study found.
 
 The hand RC of ramp_trig_hand comes from the kit's rsh_rppd and cap_carea at the corner,
 for the schematic's ten rppd bars of 0.5 x 31.97 um and two cap_cmim plates of
@@ -246,9 +253,11 @@ passing item into a failing one.
 | Fault | Patch | Must fail |
 |---|---|---|
 | short_up_diode_channel | the up-diode fingers back at L 0.13 um, in layout and schematic | row finger_leak_up |
+| gate_leak_50k | a 50 kOhm rppd (three bars of 0.5 x 32.5 um) from TRIG to VDD in bc_rail_clamp, in layout and schematic, after the leaking pre-driver of the three-state leakage paper, section 6 | row leak_vdd_at_1v32, which stands in for leak_vdd |
 
-The faults of the architecture (gate_leak_50k, overlapping_fingers, lost_via_stack and
-trigger_cap_tenth) come with the parts they test, and each has a row in
+With gate_leak_50k the divider lifts TRIG and the clamp conducts, so VDD draws 0.19 A at
+ff (`make test`). The other faults of the architecture (overlapping_fingers, lost_via_stack
+and trigger_cap_tenth) come with the parts they test, and each has a row in
 `signoff/pending` until then.
 
 ## Sizing
