@@ -1,15 +1,14 @@
 #!/usr/bin/env python3
 # Trigger bench figures
 
-import math
 import os
-import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "study" / "sizing"))
 sys.path.insert(0, str(ROOT / "bench"))
+from bench_figures import BenchError, positive, read_figures  # noqa: E402
 from cmim_hand import hand_parts  # noqa: E402
 from finger_hand import HandError  # noqa: E402
 from finger_post import capacitance  # noqa: E402
@@ -17,36 +16,6 @@ from trigger import ModelError, models_folder, section_parameter, trigger_resist
 
 RPPD_BARS = 10
 RPPD_BAR_LENGTH_UM = 31.97
-FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
-
-
-class BenchError(Exception):
-    pass
-
-
-def read_figures(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read the deck's output {path}: {error.strerror}") from None
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1).lower()] = match.group(2)
-    return figures
-
-
-def figure(figures, name):
-    if name not in figures:
-        raise BenchError(f"the deck printed no {name}")
-    try:
-        value = float(figures[name])
-    except ValueError:
-        raise BenchError(f"the deck's {name} is '{figures[name]}', not a number") from None
-    if not math.isfinite(value) or value <= 0:
-        raise BenchError(f"the deck's {name} is {value:g}, and only a positive resistance can be compared")
-    return value
 
 
 def rppd_section(res):
@@ -71,7 +40,7 @@ def rppd_hand_kohm(res, temp_c, folder=None):
 
 
 def rppd_results(figures, hand_kohm):
-    simulated = figure(figures, "rppd_res_kohm")
+    simulated = positive(figures, "rppd_res_kohm")
     return [f"rppd_hand_kohm = {hand_kohm:.6g}", f"rppd_res_ratio = {simulated / hand_kohm:.6g}"]
 
 

@@ -64,27 +64,7 @@ impl Tech {
 
     /// Cuts in a line or array inside `area`, centred, at the array spacing where the array is large.
     pub fn cuts(&self, area: Rect) -> Vec<Rect> {
-        let fit = |length: i64, space: i64| ((length + space) / (self.cont_size + space)).max(0);
-        let (mut columns, mut rows) = (fit(area.width(), self.cont_space), fit(area.height(), self.cont_space));
-        let mut space = self.cont_space;
-        if columns >= self.cont_array_count && rows >= self.cont_array_count {
-            space = self.cont_array_space;
-            columns = fit(area.width(), space);
-            rows = fit(area.height(), space);
-        }
-        let pitch = self.cont_size + space;
-        let used = |count: i64| count * self.cont_size + (count - 1).max(0) * space;
-        let x_start = area.x0 + grid_down((area.width() - used(columns)) / 2);
-        let y_start = area.y0 + grid_down((area.height() - used(rows)) / 2);
-        let mut cuts = Vec::new();
-        for row in 0..rows {
-            for column in 0..columns {
-                let x = x_start + column * pitch;
-                let y = y_start + row * pitch;
-                cuts.push(Rect::new(x, y, x + self.cont_size, y + self.cont_size));
-            }
-        }
-        cuts
+        crate::mos::Back::cuts(area, self.cont_size, self.cont_space, self.cont_array_space, self.cont_array_count)
     }
 
     /// Metal1 over a group of cuts, with the endcap enclosure on every side.

@@ -1,7 +1,7 @@
 //! MIM capacitor drawer
 
 use crate::cell::Cell;
-use crate::geom::{grid_down, Rect, GRID};
+use crate::geom::{Rect, GRID};
 use crate::layers::*;
 use crate::rules::{RuleError, Rules};
 
@@ -60,22 +60,8 @@ impl MimRules {
 
     /// Vmim cuts in a square grid, centred in `mim`.
     pub fn cuts(&self, mim: Rect) -> Vec<Rect> {
-        let area = mim.grown(-self.cut_inset());
-        let pitch = self.cut_size + self.cut_space;
-        let fit = |length: i64| ((length + self.cut_space) / pitch).max(0);
-        let (columns, rows) = (fit(area.width()), fit(area.height()));
-        let used = |count: i64| count * pitch - self.cut_space;
-        let x_start = area.x0 + grid_down((area.width() - used(columns)) / 2);
-        let y_start = area.y0 + grid_down((area.height() - used(rows)) / 2);
-        let mut cuts = Vec::new();
-        for row in 0..rows {
-            for column in 0..columns {
-                let x = x_start + column * pitch;
-                let y = y_start + row * pitch;
-                cuts.push(Rect::new(x, y, x + self.cut_size, y + self.cut_size));
-            }
-        }
-        cuts
+        // the Vmim grid keeps TV1.b at every array size
+        crate::mos::Back::cuts(mim.grown(-self.cut_inset()), self.cut_size, self.cut_space, self.cut_space, i64::MAX)
     }
 
     /// Refuses a size that the kit's rules or this drawer cannot take, naming the rule.
