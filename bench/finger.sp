@@ -20,12 +20,12 @@ xleak_down_s leak_down_s 0 bc_down_diode_s
 vleak_down_l leak_down_l 0 {vleak}
 xleak_down_l leak_down_l 0 bc_down_diode_l
 
-* hold the up diodes in the IOZL state
+* hold the up diodes in the IOZL state, TRIGB on VDD as the inverter holds it
 vleak_vdd leak_vdd 0 {vleak}
 vleak_up_s leak_up_s 0 0
-xleak_up_s leak_up_s leak_vdd bc_up_diode_s
+xleak_up_s leak_up_s leak_vdd leak_vdd bc_up_diode_s
 vleak_up_l leak_up_l 0 0
-xleak_up_l leak_up_l leak_vdd bc_up_diode_l
+xleak_up_l leak_up_l leak_vdd leak_vdd bc_up_diode_l
 
 * step every finger from 0 V
 vcap_down_s cap_down_s 0 pwl(0 0 {tstep} 0 {tstep+trise} {vstep})
@@ -33,9 +33,9 @@ xcap_down_s cap_down_s 0 bc_down_diode_s
 vcap_down_l cap_down_l 0 pwl(0 0 {tstep} 0 {tstep+trise} {vstep})
 xcap_down_l cap_down_l 0 bc_down_diode_l
 vcap_up_s cap_up_s 0 pwl(0 0 {tstep} 0 {tstep+trise} {vstep})
-xcap_up_s cap_up_s 0 bc_up_diode_s
+xcap_up_s cap_up_s 0 0 bc_up_diode_s
 vcap_up_l cap_up_l 0 pwl(0 0 {tstep} 0 {tstep+trise} {vstep})
-xcap_up_l cap_up_l 0 bc_up_diode_l
+xcap_up_l cap_up_l 0 0 bc_up_diode_l
 
 .tran 5p {tto+0.1n} 0 20p
 

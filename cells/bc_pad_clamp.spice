@@ -1,0 +1,4 @@
+* bc_pad_clamp schematic
+.subckt bc_pad_clamp PAD TRIG VSS
+XM1 PAD TRIG VSS VSS sg13_lv_nmos w=50u l=0.13u ng=5
+.ends bc_pad_clamp
