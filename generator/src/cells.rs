@@ -129,23 +129,25 @@ fn up_diode(name: &str, tech: &Tech) -> Cell {
     let gate_pad_bottom = finger.gate_metal.y0 + tech.metal1_endcap - tech.poly_cont_enclosure;
     let below = (-finger.implant.y0 + tech.psd_nplus_nwell_space)
         .max(-gate_pad_bottom + tech.poly_activ_space)
-        .max(-(finger.gate_metal.y0 + tech.metal1_endcap) + tech.poly_cont_activ_space);
+        .max(-(finger.gate_metal.y0 + tech.metal1_endcap) + tech.poly_cont_activ_space)
+        .max(-finger.gate_metal.y0 + tech.metal1_wide_space);
     let inner = Rect::new(finger.activ.x0 - side, finger.activ.y0 - grid_up(below), finger.activ.x1 + side, finger.activ.y1 + top);
     let mut supply = devices::tap_ring(&mut cell, tech, inner, RING_WIDTH, TapKind::Well);
 
-    // source and gate ties
-    let source_tie = Rect::new(inner.x0, inner.y0, finger.source_metal.x1, finger.source_metal.y1);
-    let gate_tie = Rect::new(finger.source_metal.x0, inner.y0, finger.gate_metal.x1, finger.gate_metal.y1);
+    // source tie to the ring's left side, and the gate strip for TRIGB under the columns
+    let source_tie = Rect::new(inner.x0, finger.source_metal.y0, finger.source_metal.x1, finger.source_metal.y1);
+    let gate_strip = Rect::new(finger.source_metal.x0, finger.gate_metal.y0, finger.drain_metal.x1, finger.gate_metal.y1);
     cell.rect(METAL1, finger.source_metal);
     cell.rect(METAL1, source_tie);
-    cell.rect(METAL1, gate_tie);
+    cell.rect(METAL1, gate_strip);
     cell.rect(METAL1, finger.drain_metal);
-    supply.extend([source_tie, gate_tie]);
+    supply.push(source_tie);
 
     // well
     cell.rect(NWELL, inner.grown(RING_WIDTH + tech.nwell_tie_enclosure));
 
     cell.port("PAD", PinUse::Signal, METAL1, &[finger.drain_metal]);
+    cell.port("TRIGB", PinUse::Signal, METAL1, &[gate_strip]);
     cell.port("VDD", PinUse::Power, METAL1, &supply);
     cell
 }

@@ -119,6 +119,20 @@ pub struct MosArray {
 /// `fingers` gates of `width` x `length` over one Activ, sources and drains alternating from the left
 /// and shared between neighbours, the gates joined by a poly bus below the channel.
 pub fn mos_array(cell: &mut Cell, tech: &Tech, channel: Channel, width: i64, length: i64, fingers: usize) -> Result<MosArray, String> {
+    mos_array_with_tab(cell, tech, channel, width, length, fingers, 0)
+}
+
+/// The same array with its gate bus carried `tab` beyond the Activ's left edge, where a via can
+/// land clear of every column.
+pub fn mos_array_with_tab(
+    cell: &mut Cell,
+    tech: &Tech,
+    channel: Channel,
+    width: i64,
+    length: i64,
+    fingers: usize,
+    tab: i64,
+) -> Result<MosArray, String> {
     if fingers == 0 {
         return Err("a MOS array needs at least one finger".into());
     }
@@ -166,7 +180,7 @@ pub fn mos_array(cell: &mut Cell, tech: &Tech, channel: Channel, width: i64, len
             .min(-tech.poly_activ_space - tech.poly_cont_enclosure)
             .min(lowest - tech.metal1_endcap - tech.metal1_wide_space),
     );
-    let bus = Rect::new(activ.x0, cut_top - tech.cont_size - tech.poly_cont_enclosure, activ.x1, cut_top + tech.poly_cont_enclosure);
+    let bus = Rect::new(activ.x0 - tab, cut_top - tech.cont_size - tech.poly_cont_enclosure, activ.x1, cut_top + tech.poly_cont_enclosure);
     cell.rect(GATPOLY, bus);
     for index in 0..count {
         let x0 = end + index * (length + inner);
