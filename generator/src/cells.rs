@@ -31,6 +31,9 @@ pub const NAMES: &[&str] = &[
     "bc_test_cap_cmim",
     "bc_test_rppd",
     "bc_rail_clamp",
+    "bc_pad_clamp",
+    "bc_vdd_pad_clamp",
+    "bc_up_diode_x24",
 ];
 
 /// Height of the rail clamp: the MIM band under the ring's vdd and vss rails.
@@ -85,6 +88,7 @@ pub fn build(name: &str, tech: &Tech, kit_folder: &Path) -> Result<Cell, String>
         "bc_up_diode_s" | "bc_up_diode_l" => up_diode(name, tech),
         "bc_guard_ring" => guard_ring(name, tech, pad_pitch(kit_folder)?),
         "bc_rail_clamp" => rail_clamp(tech, kit_folder)?,
+        "bc_pad_clamp" | "bc_vdd_pad_clamp" | "bc_up_diode_x24" => pad_device(name, tech, kit_folder)?,
         "bc_test_cap_cmim" => test_cap_cmim(name, &mim_rules(kit_folder)?)?,
         "bc_test_rppd" => {
             let rules = Rules::from_file(&kit_folder.join(RULE_FILE)).map_err(|e| e.to_string())?;
@@ -182,11 +186,20 @@ fn guard_ring(name: &str, tech: &Tech, pitch: i64) -> Cell {
 
 /// Two halves of the GCNMOS rail clamp, one pad pitch each.
 fn rail_clamp(tech: &Tech, kit_folder: &Path) -> Result<Cell, String> {
-    let root = kit_folder.parent().ok_or("the kit folder has no parent")?;
-    let kit_name = kit_folder.file_name().and_then(|n| n.to_str()).ok_or("the kit folder has no name")?;
-    let rules = crate::rules::Rules::load(root, kit_name).map_err(|e| e.to_string())?;
+    let rules = Rules::from_file(&kit_folder.join(RULE_FILE)).map_err(|e| e.to_string())?;
     let kit = crate::rail::Kit::new(tech, &rules, pad_pitch(kit_folder)?).map_err(|e| e.to_string())?;
     crate::rail::pair(&kit, RAIL_CLAMP_HEIGHT)
+}
+
+/// One of the devices that sit on each pad.
+fn pad_device(name: &str, tech: &Tech, kit_folder: &Path) -> Result<Cell, String> {
+    let rules = Rules::from_file(&kit_folder.join(RULE_FILE)).map_err(|e| e.to_string())?;
+    let kit = crate::rail::Kit::new(tech, &rules, pad_pitch(kit_folder)?).map_err(|e| e.to_string())?;
+    match name {
+        "bc_pad_clamp" => crate::pad::pad_clamp(&kit),
+        "bc_vdd_pad_clamp" => crate::pad::vdd_pad_clamp(&kit),
+        _ => crate::pad::up_diode_x24(&kit),
+    }
 }
 
 /// The MIM rules of the kit in `kit_folder`.

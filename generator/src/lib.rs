@@ -9,6 +9,7 @@ pub mod layers;
 pub mod lefio;
 pub mod mim;
 pub mod mos;
+pub mod pad;
 pub mod rail;
 pub mod rppd;
 pub mod rules;

@@ -78,8 +78,13 @@ pub struct RingedMos {
 
 /// An NMOS array in a ptap ring, or a PMOS array in an ntap ring inside its NWell.
 pub fn ringed_mos(tech: &Tech, channel: Channel, width: i64, length: i64, fingers: usize) -> Result<RingedMos, String> {
+    ringed_mos_with_tab(tech, channel, width, length, fingers, 0)
+}
+
+/// The same with the gate bus carried `tab` beyond the Activ's left edge, inside the ring.
+pub fn ringed_mos_with_tab(tech: &Tech, channel: Channel, width: i64, length: i64, fingers: usize, tab: i64) -> Result<RingedMos, String> {
     let mut cell = Cell::new("part");
-    let array = mos::mos_array(&mut cell, tech, channel, width, length, fingers)?;
+    let array = mos::mos_array_with_tab(&mut cell, tech, channel, width, length, fingers, tab)?;
     let ring_width = crate::cells::RING_WIDTH;
     let (inner, kind) = match channel {
         Channel::N => {
@@ -220,7 +225,7 @@ fn is_pin(layer: Layer) -> bool {
 }
 
 /// Via1 cuts filling `area`, which is Metal1 below and Metal2 above.
-fn via1_in(cell: &mut Cell, back: &Back, area: Rect) {
+pub fn via1_in(cell: &mut Cell, back: &Back, area: Rect) {
     // keep the endcap along the longer side only, as V1.c and V1.c1 allow
     let (across, along) = (back.via1_enclosure, back.via1_endcap);
     let inner = if area.width() < area.height() { area.grown_xy(-across, -along) } else { area.grown_xy(-along, -across) };
