@@ -6,9 +6,10 @@ each pad and a shared rail clamp inside the macro, tiled at the 80 um pad pitch 
 sg13g2_io. The design is the local-clamp arrangement of the article "ESD solutions for
 high-speed SerDes" (its Figures 7 and 12), built from the devices that the kit models.
 
-This release holds the generator, the first five leaf cells, the rail clamp, test cells of
-its trigger capacitor and resistor, and the sizing study that sets the devices the library
-will draw. The pad clamps, the slices and the macro follow. Every part that is not built
+This release holds the generator, the finger and guard-ring cells, the pad's clamps and
+its 24-finger up diode, the rail clamp, test cells of its trigger capacitor and resistor,
+and the sizing study that sets the devices the library will draw. The slices and the
+macro follow. Every part that is not built
 yet has a row in `signoff/pending`.
 
 ## Set-up and use
@@ -36,8 +37,11 @@ ports labelled in the top cell, on Metal1 unless the table says otherwise.
 |---|---|---|---|
 | bc_down_diode_s | PAD VSS | one dantenna finger, 2 x 2 um, in a ptap guard ring | 3.50 x 3.50 |
 | bc_down_diode_l | PAD VSS | one dantenna finger, 2 x 8 um, in a ptap guard ring | 3.50 x 9.50 |
-| bc_up_diode_s | PAD VDD | one gated sg13_lv_pmos finger, W 5 um, L 0.18 um, in an ntap ring | 2.76 x 7.25 |
-| bc_up_diode_l | PAD VDD | one gated sg13_lv_pmos finger, W 10 um, L 0.18 um, in an ntap ring | 2.76 x 12.27 |
+| bc_up_diode_s | PAD VDD TRIGB | one gated sg13_lv_pmos finger, W 5 um, L 0.18 um, in an ntap ring | 2.76 x 7.38 |
+| bc_up_diode_l | PAD VDD TRIGB | one gated sg13_lv_pmos finger, W 10 um, L 0.18 um, in an ntap ring | 2.76 x 12.40 |
+| bc_up_diode_x24 | PAD (Metal2) VDD TRIGB (Metal2) | the pad-to-VDD PMOS, one sg13_lv_pmos of 24 fingers of W 5 um, L 0.18 um, with shared drains, in an ntap ring | 16.84 x 8.59 |
+| bc_pad_clamp | PAD (Metal2) TRIG (Metal2) VSS | the local clamp, sg13_lv_nmos of 5 fingers of W 10 um, L 0.13 um, drains on PAD, in a ptap ring | 5.35 x 13.04 |
+| bc_vdd_pad_clamp | VDD (Metal2) TRIG (Metal2) PAD (Metal2) VSS | the VDD-to-pad clamp, sg13_lv_nmos of 3 fingers of W 10 um, L 0.13 um, in a ptap ring | 4.33 x 14.01 |
 | bc_guard_ring | VDD VSS | ptap rail on VSS and ntap rail on VDD, one pad pitch wide | 80.00 x 2.75 |
 | bc_test_cap_cmim | PLUS (TopMetal1) MINUS (Metal5) | one cap_cmim, 36.5 x 36.5 um, as the rail clamp draws in each half | 39.70 x 37.70 |
 | bc_test_rppd | A B VSS | the trigger resistor, ten rppd bars of 0.5 x 31.97 um in series, in a ptap guard ring | 34.93 x 9.12 |
@@ -47,6 +51,20 @@ The sizes are those that `make` prints. The up diode is the P+/NWell drain junct
 PMOS whose gate, source and well are on VDD, so the PSP model conducts it forward. A
 dpantenna is not used, because its model carries almost no forward current (design
 review, R3 and R8). The dantenna model is fitted for reverse bias only.
+
+The pad's devices follow the article's capacitance rules as far as one cell can. Metal1 on
+PAD lies only over the contacted drain columns and crosses no junction, each column rises
+straight up through a line of Via1 to a Metal2 strip of its own width, and the strips meet
+in one Metal2 bus outside the ring. In bc_vdd_pad_clamp the outer columns (VDD) rise to a
+bus above the ring and the inner ones (PAD) to a bus below it. The gate bus of every array
+runs 1 um past the Activ on the left, where one Via1 takes TRIG or TRIGB up to a Metal2 pin
+at the cell's left edge, clear of every PAD column. The fingers' gates are now the TRIGB
+port, and the finger bench holds TRIGB at VDD as the inverter does in normal operation.
+
+Magic extracts bc_up_diode_x24 as 24 devices of W 5 um, and gives each the half of every
+shared drain that it borders (AD 0.95 pm2, PD 5.38 um), so PAD carries the 22.8 pm2 and
+129.1 um of drain that the sizing study simulated for one device of 24 fingers, not the
+twice as large drain of separate fingers.
 
 The up-diode fingers are drawn at L 0.18 um, not at the 0.13 um of the architecture's
 first sizing. With VDD at 1.32 V and PAD at 0 V, a 0.13 um finger leaks 12.1 nA per um at
