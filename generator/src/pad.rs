@@ -38,7 +38,8 @@ fn device(kit: &Kit, name: &str, channel: Channel, size: (usize, i64, i64)) -> R
     let gate = ringed.array.gate_metal;
     let landing = Rect::new(gate.x0, gate.y0, ringed.array.activ.x0 - back.metal_space, gate.y1);
     rail::via1_in(&mut cell, back, landing);
-    let gate_pin = Rect::new(ringed.outer.x0, gate.y0, landing.x1, gate.y1);
+    let left = cell.bbox().map_or(ringed.outer.x0, |frame| frame.x0);
+    let gate_pin = Rect::new(left, gate.y0, landing.x1, gate.y1);
     cell.rect(METAL2, gate_pin);
     Ok(Device { cell, array: ringed.array, ring: ringed.ring, outer: ringed.outer, gate_pin })
 }
