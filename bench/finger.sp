@@ -37,6 +37,14 @@ xcap_up_s cap_up_s 0 0 bc_up_diode_s
 vcap_up_l cap_up_l 0 pwl(0 0 {tstep} 0 {tstep+trise} {vstep})
 xcap_up_l cap_up_l 0 0 bc_up_diode_l
 
+* step the pad clamps and the 24-finger up diode from 0 V
+vcap_pad_clamp cap_pad_clamp 0 pwl(0 0 {tstep} 0 {tstep+trise} {vstep})
+xcap_pad_clamp cap_pad_clamp 0 0 bc_pad_clamp
+vcap_vdd_pad_clamp cap_vdd_pad_clamp 0 pwl(0 0 {tstep} 0 {tstep+trise} {vstep})
+xcap_vdd_pad_clamp 0 0 cap_vdd_pad_clamp 0 bc_vdd_pad_clamp
+vcap_up_x24 cap_up_x24 0 pwl(0 0 {tstep} 0 {tstep+trise} {vstep})
+xcap_up_x24 cap_up_x24 0 0 bc_up_diode_x24
+
 .tran 5p {tto+0.1n} 0 20p
 
 * measure leakage in nA
@@ -49,7 +57,7 @@ xcap_up_l cap_up_l 0 0 bc_up_diode_l
 
 * measure charge over swing in fF
 * The DC current before and after the step is taken out of the integral,
-* because at ff_hot the PMOS channel passes more charge in the window than the finger stores.
+* because at ff_hot the channels pass more charge in the window than the fingers store.
 .meas tran down_s_i_before find i(vcap_down_s) at={tfrom}
 .meas tran down_s_i_after find i(vcap_down_s) at={tto}
 .meas tran down_s_charge integ i(vcap_down_s) from={tfrom} to={tto}
@@ -69,5 +77,20 @@ xcap_up_l cap_up_l 0 0 bc_up_diode_l
 .meas tran up_l_i_after find i(vcap_up_l) at={tto}
 .meas tran up_l_charge integ i(vcap_up_l) from={tfrom} to={tto}
 .meas tran bc_up_diode_l_cap_ff param='-1e15*(up_l_charge-up_l_i_before*(tstep+trise/2-tfrom)-up_l_i_after*(tto-tstep-trise/2))/vstep'
+
+.meas tran pad_clamp_i_before find i(vcap_pad_clamp) at={tfrom}
+.meas tran pad_clamp_i_after find i(vcap_pad_clamp) at={tto}
+.meas tran pad_clamp_charge integ i(vcap_pad_clamp) from={tfrom} to={tto}
+.meas tran bc_pad_clamp_cap_ff param='-1e15*(pad_clamp_charge-pad_clamp_i_before*(tstep+trise/2-tfrom)-pad_clamp_i_after*(tto-tstep-trise/2))/vstep'
+
+.meas tran vdd_pad_clamp_i_before find i(vcap_vdd_pad_clamp) at={tfrom}
+.meas tran vdd_pad_clamp_i_after find i(vcap_vdd_pad_clamp) at={tto}
+.meas tran vdd_pad_clamp_charge integ i(vcap_vdd_pad_clamp) from={tfrom} to={tto}
+.meas tran bc_vdd_pad_clamp_cap_ff param='-1e15*(vdd_pad_clamp_charge-vdd_pad_clamp_i_before*(tstep+trise/2-tfrom)-vdd_pad_clamp_i_after*(tto-tstep-trise/2))/vstep'
+
+.meas tran up_x24_i_before find i(vcap_up_x24) at={tfrom}
+.meas tran up_x24_i_after find i(vcap_up_x24) at={tto}
+.meas tran up_x24_charge integ i(vcap_up_x24) from={tfrom} to={tto}
+.meas tran bc_up_diode_x24_cap_ff param='-1e15*(up_x24_charge-up_x24_i_before*(tstep+trise/2-tfrom)-up_x24_i_after*(tto-tstep-trise/2))/vstep'
 
 .end

@@ -9,7 +9,10 @@ import re
 import sys
 from pathlib import Path
 
-CELLS = ("bc_down_diode_s", "bc_down_diode_l", "bc_up_diode_s", "bc_up_diode_l")
+CELLS = ("bc_down_diode_s", "bc_down_diode_l", "bc_up_diode_s", "bc_up_diode_l",
+         "bc_pad_clamp", "bc_vdd_pad_clamp", "bc_up_diode_x24")
+MOS_CARDS = {"sg13_lv_nmos": "sg13g2_lv_nmos_psp", "sg13_lv_pmos": "sg13g2_lv_pmos_psp"}
+AREA_NAMES = ("as", "ad", "ps", "pd")
 MODEL_FOLDER = Path("ihp-sg13g2/libs.tech/ngspice/models")
 
 # ngspice diode constants
@@ -217,11 +220,13 @@ class Kit:
         self.diodes = read_models(self.diodes_path)
         self.antenna = read_subckt_params(self.diodes_path, "dantenna")
         self.corner = read_corner(self.corner_path, process)
-        self.pmos_defaults, self.pmos_where = read_subckt_line(self.mos_path, "sg13_lv_pmos")
         models = read_models(self.parm_path)
-        if "sg13g2_lv_pmos_psp" not in models:
-            raise HandError(f"{self.parm_path}: no model sg13g2_lv_pmos_psp")
-        self.pmos = models["sg13g2_lv_pmos_psp"]
+        self.mos = {}
+        for device, card in MOS_CARDS.items():
+            defaults, where = read_subckt_line(self.mos_path, device)
+            if card not in models:
+                raise HandError(f"{self.parm_path}: no model {card}")
+            self.mos[device] = (defaults, where, models[card])
 
     def diode(self, name):
         if name not in self.diodes:
@@ -286,45 +291,63 @@ def dantenna_cap(kit, params, temp_c, where):
                     + corners * diode_cap_per_unit(kit.diode("dcorner"), temp_c))
 
 
-# gated PMOS drain
+# MOS terminal on the pad
 
-def pmos_cap(kit, params, temp_c, where):
+# take the area and perimeter of the pad's terminal as the kit's subcircuit passes them to PSP
+def terminal_geometry(values, given, terminal, where):
+    width, fingers = values["w"], values["ng"]
+    area_name, perimeter_name = ("ad", "pd") if terminal == "drain" else ("as", "ps")
+    if given:
+        missing = [name for name in (area_name, perimeter_name) if name not in given]
+        if missing:
+            raise HandError(f"{where}: the netlist gives no {' or '.join(missing)} for the {terminal} on PAD")
+        if values["as"] <= 1e-50:
+            raise HandError(f"{where}: the kit's subcircuit replaces ad, pd and ps when as is 0 or missing")
+        return values[area_name], values[perimeter_name]
+
+    # Without as the subcircuit computes all four from w and ng, with shared drains for an even ng.
+    finger_width = max(width / fingers, values["wmin"])
+    z1, z2 = values["z1"], values["z2"]
+    if fingers % 2:
+        area = finger_width * (z1 + (fingers - 1) / 2 * z2)
+        perimeter = 2 * (finger_width * ((fingers - 1) / 2 + 1) + z1 + (fingers - 1) / 2 * z2)
+    elif terminal == "drain":
+        area = finger_width * z2 / 2 * fingers
+        perimeter = (finger_width + z2) * fingers
+    else:
+        area = finger_width * (2 * z1 + max(0, (fingers - 2) / 2) * z2)
+        perimeter = 2 * (finger_width * (2 + max(fingers - 2, 0) / 2) + 2 * z1 + max(fingers - 2, 0) / 2 * z2)
+    return area, perimeter
+
+
+def mos_cap(kit, device, params, terminal, temp_c, where):
+    defaults, defaults_where, card = kit.mos[device]
     values = {}
-    for name, text in kit.pmos_defaults.items():
-        values[name] = evaluate(text, {}, kit.pmos_where)
+    for name, text in defaults.items():
+        values[name] = evaluate(text, {}, defaults_where)
     for name, text in params.items():
         values[name] = spice_number(text, where)
-    for name in ("w", "l", "ng", "m", "as", "ad", "pd", "wmin", "z1"):
+    for name in ("w", "l", "ng", "m", "as", "wmin", "z1", "z2"):
         if name not in values:
-            raise HandError(f"{kit.pmos_where}: sg13_lv_pmos has no parameter {name}")
+            raise HandError(f"{defaults_where}: {device} has no parameter {name}")
     width, length, fingers, count = values["w"], values["l"], values["ng"], values["m"]
     if fingers < 1 or fingers != int(fingers):
         raise HandError(f"{where}: ng={fingers} is not a finger count")
-
-    # take the drain area and perimeter as the kit's subcircuit does
-    if values["as"] > 1e-50:
-        if values["ad"] <= 0 or values["pd"] <= 0:
-            raise HandError(f"{where}: as is given without ad and pd")
-        drain_area, drain_perimeter = values["ad"], values["pd"]
-    elif fingers == 1:
-        finger_width = max(width, values["wmin"])
-        drain_area = finger_width * values["z1"]
-        drain_perimeter = 2 * (finger_width + values["z1"])
-    else:
-        raise HandError(f"{where}: ng={fingers:g} needs ad and pd in the netlist")
+    given = [name for name in AREA_NAMES if name in params]
+    area, perimeter = terminal_geometry(values, given, terminal, where)
 
     names = dict(kit.corner)
     names.update(values)
 
     def get(name):
-        return model_value(kit.pmos, name, names)
+        return model_value(card, name, names)
 
     if get("swjunasym") != 0:
-        raise HandError(f"{kit.pmos[1]}: swjunasym other than 0 is beyond this hand calculation")
+        raise HandError(f"{card[1]}: swjunasym other than 0 is beyond this hand calculation")
     if get("swjuncap") not in (2, 3):
-        raise HandError(f"{kit.pmos[1]}: swjuncap other than 2 or 3 is beyond this hand calculation")
+        raise HandError(f"{card[1]}: swjuncap other than 2 or 3 is beyond this hand calculation")
     if get("swgeo") not in (1, 2):
-        raise HandError(f"{kit.pmos[1]}: swgeo other than 1 or 2 is beyond this hand calculation")
+        raise HandError(f"{card[1]}: swgeo other than 1 or 2 is beyond this hand calculation")
 
     # shrink the widths as PSP does
     finger_width = width / fingers
@@ -333,7 +356,7 @@ def pmos_cap(kit, params, temp_c, where):
     width_ecv = max(finger_width + shift - 2 * get("wot") + get("dwq"), 1e-9)
     width_cv = max(finger_width + shift + get("dwq"), 1e-9)
 
-    # scale the drain junction to the device temperature
+    # scale the junction to the device temperature
     kelvin = temp_c + KELVIN + values.get("trise", 0.0)
     reference = KELVIN + get("trj")
     thermal_device = PSP_BOLTZ / PSP_CHARGE * kelvin
@@ -349,15 +372,19 @@ def pmos_cap(kit, params, temp_c, where):
         builtin += thermal_device * math.log(1 + math.exp((0.05 - builtin) / thermal_device))
         return get(f"cjor{part}") * (get(f"vbir{part}") / builtin) ** get(f"p{part}")
 
+    # split the sidewall as PSP does
+    # Both lv cards set swjuncap 3, so each finger's gate edge is WE and its field edge is
+    # the perimeter over ng less WE (PSP 103.6 source, JUNCAP instance parameters). With
+    # swjunasym 0 the drain takes the source's junction and overlap values.
     gate_edge = width_e
-    sti_edge = drain_perimeter / fingers - (gate_edge if get("swjuncap") == 3 else 0.0)
-    junction = (max(drain_area / fingers, 0.0) * zero_bias("bot")
+    sti_edge = perimeter / fingers - (gate_edge if get("swjuncap") == 3 else 0.0)
+    junction = (max(area / fingers, 0.0) * zero_bias("bot")
                 + max(sti_edge, 0.0) * zero_bias("sti")
                 + max(gate_edge, 0.0) * zero_bias("gat"))
 
     # add the gate overlap
     # The overlap sits at flat band at 0 V, where the depletion capacitance of the
-    # drain extension in series takes about a tenth off the oxide capacitance.
+    # extension in series takes about a tenth off the oxide capacitance.
     oxide = EPS0 * get("epsroxo") / max(get("toxovo"), 1e-10)
     overlap_oxide = oxide * width_ecv * max(get("lov"), 0.0)
     doping = min(max(get("novo"), 1e23), 1e27)
@@ -405,7 +432,7 @@ def wiring_cap(line, pad, where):
     return value
 
 
-def device_of(line, where):
+def device_with_nodes(line, where):
     letter = line[0].lower()
     if letter == "r":
         return None
@@ -417,15 +444,39 @@ def device_of(line, where):
     if not plain:
         raise HandError(f"{where}: cannot read '{line}'")
     model = plain[-1].lower()
+    nodes = [node.lower() for node in plain[:-1]]
     params = read_pairs(" ".join(token for token in tokens if "=" in token), where)
+    return model, nodes, params
+
+
+def device_of(line, where):
+    found = device_with_nodes(line, where)
+    if found is None:
+        return None
+    model, _, params = found
     return model, params
 
 
+def pad_terminal(nodes, pad, where):
+    if len(nodes) != 4:
+        raise HandError(f"{where}: a MOS needs four nodes, not {len(nodes)}")
+    drain, gate, source, bulk = nodes
+    if pad in (gate, bulk):
+        raise HandError(f"{where}: PAD on the gate or bulk is beyond this hand calculation")
+    if drain == pad and source == pad:
+        raise HandError(f"{where}: both drain and source are on PAD")
+    if drain == pad:
+        return "drain"
+    if source == pad:
+        return "source"
+    return None
+
+
 def finger_cap(kit, ports, lines, temp_c, path, cell):
-    """(device, wiring) capacitance at the cell's first port, with every other node at AC ground."""
-    if not ports:
-        raise HandError(f"{path}: {cell} has no ports")
-    pad = ports[0]
+    """(device, wiring) capacitance at the cell's PAD port, with every other node at AC ground."""
+    if "pad" not in ports:
+        raise HandError(f"{path}: {cell} has no PAD port")
+    pad = "pad"
     total = 0.0
     wiring = 0.0
     devices = 0
@@ -434,19 +485,22 @@ def finger_cap(kit, ports, lines, temp_c, path, cell):
         if line[0].lower() == "c":
             wiring += wiring_cap(line, pad, where)
             continue
-        device = device_of(line, where)
+        device = device_with_nodes(line, where)
         if device is None:
             continue
-        model, params = device
+        model, nodes, params = device
         if model == "dantenna":
             total += dantenna_cap(kit, params, temp_c, where)
-        elif model == "sg13_lv_pmos":
-            total += pmos_cap(kit, params, temp_c, where)
+        elif model in MOS_CARDS:
+            terminal = pad_terminal(nodes, pad, where)
+            if terminal is None:
+                continue
+            total += mos_cap(kit, model, params, terminal, temp_c, where)
         else:
             raise HandError(f"{where}: {model} is beyond this hand calculation")
         devices += 1
     if devices == 0:
-        raise HandError(f"{path}: {cell} holds no device")
+        raise HandError(f"{path}: {cell} holds no device on PAD")
     return total, wiring
 
 

@@ -40,6 +40,17 @@ DWQ = 1.5e-8
 Z1 = 0.34e-6
 TRJ = 21.0
 
+# sg13g2_lv_nmos_psp at tt, schematic form (pre_layout 1)
+NMOS_CJORBOT = 0.00097636
+NMOS_CJORSTI = 2.5279e-11
+NMOS_CJORGAT = 3e-11
+NMOS_TOXOVO = 2.2404e-09
+NMOS_LOV = 2.9423e-08
+NMOS_NOVO = 3.5714e25
+NMOS_CFRW = 2e-16
+NMOS_WOT = -1e-8
+NMOS_DWQ = -1e-8
+
 # mos_ss multipliers, cornerMOSlv.lib
 SS_CJOR = 1.08
 SS_TOXOV = 1.04
@@ -67,6 +78,26 @@ def pmos_by_hand(width, cjor_scale=1.0, toxov_scale=1.0):
     overlap = (width - 2 * WOT + DWQ) * LOV / (1 / oxide + 1 / flat_band)
 
     fringe = CFRW * (width + DWQ) / 1e-6
+    return junction + overlap + fringe
+
+
+def nmos_by_hand(width, fingers, area, perimeter):
+    # take every finger's gate edge out of the perimeter, as swjuncap 3 does
+    gate_edge = width / fingers - 2 * NMOS_WOT
+    junction = (area * NMOS_CJORBOT
+                + (perimeter - fingers * gate_edge) * NMOS_CJORSTI
+                + fingers * gate_edge * NMOS_CJORGAT)
+
+    # put the overlap oxide in series with the flat-band capacitance of the extension
+    eps_si = 11.8 * 8.8541878e-12
+    oxide = 3.9 * 8.8541878e-12 / NMOS_TOXOVO
+    thermal = 1.380649e-23 * (TRJ + 273.15) / 1.602177e-19
+    debye = math.sqrt(eps_si * thermal / (1.602177e-19 * NMOS_NOVO))
+    flat_band = eps_si / debye
+    overlap = fingers * (width / fingers - 2 * NMOS_WOT + NMOS_DWQ) * NMOS_LOV / (1 / oxide + 1 / flat_band)
+
+    # add the fringe, whose cfrw the card divides by ng, so all fingers give one finger's worth
+    fringe = NMOS_CFRW * (width / fingers + NMOS_DWQ) / 1e-6
     return junction + overlap + fringe
 
 
@@ -153,6 +184,58 @@ def test_given_drain_area_is_used(tmp_path):
     caps = hand_caps([netlist], "tt", TRJ)
     extra = 1.7e-12 * CJORBOT
     assert caps["bc_up_diode_s"] == pytest.approx(pmos_by_hand(5e-6) + extra, rel=0.01)
+
+
+def test_nmos_source_on_pad_at_trj_tt(tmp_path):
+    netlist = tmp_path / "vdd_pad_clamp.spice"
+    netlist.write_text(".subckt bc_vdd_pad_clamp VDD TRIG PAD VSS\n"
+                       "XM1 VDD TRIG PAD VSS sg13_lv_nmos w=30u l=0.13u ng=3 ad=9.8p pd=51.9u as=4.6p ps=30.9u\n"
+                       ".ends bc_vdd_pad_clamp\n")
+    caps = hand_caps([NETLIST, netlist], "tt", TRJ)
+    expected = nmos_by_hand(30e-6, 3, 4.6e-12, 30.9e-6)
+    swapped = nmos_by_hand(30e-6, 3, 9.8e-12, 51.9e-6)
+    print(f"VDD-to-pad clamp: {caps['bc_vdd_pad_clamp'] * 1e15:.4f} fF, {expected * 1e15:.4f} fF by hand, "
+          f"{swapped * 1e15:.4f} fF with drain and source swapped")
+    assert abs(swapped / expected - 1) > 0.1
+    assert caps["bc_vdd_pad_clamp"] == pytest.approx(expected, rel=0.01)
+
+
+def test_kit_areas_match_the_case_netlist():
+    schematic = [ROOT / "cells" / f"{cell}.spice" for cell in finger_hand.CELLS]
+    from_kit = hand_caps(schematic, "tt", 25.0)
+    given = hand_caps([NETLIST], "tt", 25.0)
+    for cell in ("bc_pad_clamp", "bc_vdd_pad_clamp", "bc_up_diode_x24"):
+        print(f"{cell}: {from_kit[cell] * 1e15:.4f} fF from w and ng, {given[cell] * 1e15:.4f} fF from the case")
+        assert from_kit[cell] == pytest.approx(given[cell], rel=1e-9)
+
+
+@pytest.mark.parametrize("old, name", [
+    (" ad=11p", "ad"),
+    (" pd=62.2u", "pd"),
+    (" ps=41.44u", "ps"),
+    (" ad=22.8p", "ad"),
+])
+def test_missing_pad_area_fails(tmp_path, old, name):
+    netlist = tmp_path / "cells.spice"
+    text = NETLIST.read_text()
+    assert text.count(old) == 1
+    netlist.write_text(text.replace(old, ""))
+    with pytest.raises(HandError, match=f"no {name} for the"):
+        hand_caps([netlist], "tt", 25.0)
+
+
+def test_drain_area_without_source_area_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST.read_text().replace(" as=11p", ""))
+    with pytest.raises(HandError, match="as is 0 or missing"):
+        hand_caps([netlist], "tt", 25.0)
+
+
+def test_pad_on_the_gate_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST.read_text().replace("XM1 PAD TRIG VSS VSS", "XM1 VSS PAD VSS VSS"))
+    with pytest.raises(HandError, match="gate or bulk"):
+        hand_caps([netlist], "tt", 25.0)
 
 
 # check the limits that the post script judges
@@ -275,6 +358,18 @@ def test_missing_pmos_parameter(tmp_path):
     assert block != text[start:end]
     (folder / "sg13g2_moslv_parm.lib").write_text(text[:start] + block + text[end:])
     with pytest.raises(HandError, match="no parameter cjorsti"):
+        hand_caps([NETLIST], "tt", 25.0, root=str(tmp_path))
+
+
+def test_missing_nmos_parameter(tmp_path):
+    folder = kit_copy(tmp_path)
+    text = (folder / "sg13g2_moslv_parm.lib").read_text()
+    start = text.index(".model sg13g2_lv_nmos_psp ")
+    end = text.index(".model", start + 1)
+    block = text[start:end].replace("cjorgat       =  '3e-11*sg13g2_lv_nmos_cjorgat'", "")
+    assert block != text[start:end]
+    (folder / "sg13g2_moslv_parm.lib").write_text(text[:start] + block + text[end:])
+    with pytest.raises(HandError, match="sg13g2_moslv_parm.lib:.*no parameter cjorgat"):
         hand_caps([NETLIST], "tt", 25.0, root=str(tmp_path))
 
 

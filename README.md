@@ -145,7 +145,7 @@ You can build one cell with `generator/target/release/bcgen --out build bc_up_di
 locked specification, `signoff/buslessclamp.limits.toml` and `signoff/window.toml`,
 which are copies of the project's locked files and are never edited here. The
 configuration adds the finger bench (`bench/finger.sp`), whose rows stand in for the
-logic check on the four finger cells, the trigger bench (`bench/trigger.sp`), which
+logic check on the four finger cells, the two pad clamps and the 24-finger up diode, the trigger bench (`bench/trigger.sp`), which
 does the same for bc_test_cap_cmim and bc_test_rppd, and the three benches of the rail clamp.
 
 `bc_guard_ring` has no device and only supply ports, so a bench has nothing to measure
@@ -172,6 +172,26 @@ The 8.3 nA/um bound is the 1 uA pad limit shared over the 120 um of gated PMOS o
 pad. The 350 nA bound is what the 1 uA leaves beside the local clamp's 0.65 uA at
 ff_hot (architecture, Circuit). You can run the bench alone with
 `signoff sim signoff/buslessclamp.toml finger --corner ff_hot`.
+
+The bench also steps PAD of the three devices that each pad will carry beside its
+fingers, with every other port at 0 V, so their rows judge the 0 V capacitance that they
+add to the pad in the same band. The hand figure is the PSP junction of the terminal on
+PAD, with its bottom, field-edge and gate-edge terms, plus the gate overlap over the full
+width and the outer fringe. Both sg13_lv cards split the sidewall with swjuncap 3, so the
+gate edge of each finger is its effective width and the rest of the perimeter faces the
+field oxide. The hand calculation reads AD and PD, or AS and PS where PAD is the source,
+from the extracted netlist, and it refuses a device that gives areas without those of
+its terminal on PAD. A schematic gives no areas, and the hand calculation then takes those
+that the kit's subcircuit computes from W and ng, as the simulation does.
+
+| Row | Cell | Device | Terminal on PAD | Schematic, five corners |
+|---|---|---|---|---|
+| finger_cap_pad_clamp | bc_pad_clamp | sg13_lv_nmos, W 50 um, L 0.13 um, 5 fingers | drain | 0.993 to 0.998 |
+| finger_cap_vdd_pad_clamp | bc_vdd_pad_clamp | sg13_lv_nmos, W 30 um, L 0.13 um, 3 fingers | source | 0.994 to 0.999 |
+| finger_cap_up_x24 | bc_up_diode_x24 | sg13_lv_pmos, W 120 um, L 0.18 um, 24 fingers | shared drains | 0.994 to 0.997 |
+
+These cells have no layout yet, so the figures are those of
+`signoff sim signoff/buslessclamp.toml finger --schematic` at each corner.
 
 ## Trigger bench
 
