@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "buslessclamp.limits.toml"
 VDD_FIGURE = "leak.vdd_ua"
 PADS = ("padp", "padn")
+PAD_STATES = {"low": "0 V", "high": "1.32 V"}
 SUM_TOLERANCE = 1e-3
 
 
@@ -42,7 +43,14 @@ def results(figures, limit_ua):
     pad, pad_ua = worst(pads)
     print(f"leak_post: worse pad {pad}, {pad_ua:.4g} uA", file=sys.stderr)
 
-    return [f"pad_vdd_ua = {pad_ua:.6g}",
+    # take the larger PADP leakage of its two states
+    leakage = {state: not_negative(figures, f"pad_{state}_na") for state in PAD_STATES}
+    state, pad_na = worst(leakage)
+    print(f"leak_post: PADP leaks more at {PAD_STATES[state]}, {pad_na:.4g} nA", file=sys.stderr)
+
+    return [f"pad_na = {pad_na:.6g}",
+            f"pad_high_worse = {int(state == 'high')}",
+            f"pad_vdd_ua = {pad_ua:.6g}",
             f"rail_share = {rail / limit_ua:.6g}",
             f"rail_ratio = {rail / replica:.6g}"]
 

@@ -7,7 +7,7 @@ from pathlib import Path
 BENCH = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCH))
 sys.path.insert(0, str(BENCH.parent / "study" / "sizing"))
-from bench_figures import BenchError, finished, not_negative, positive, post_main  # noqa: E402
+from bench_figures import BenchError, figure, finished, not_negative, positive, post_main, worst  # noqa: E402
 from trigger import ModelError, trigger_hand  # noqa: E402
 
 # trigger pieces of the rail clamp's schematic, in series and in parallel
@@ -15,6 +15,10 @@ RESISTOR_BARS = 10
 BAR_LENGTH_UM = 31.97
 CAPACITOR_PLATES = 2
 PLATE_SIDE_UM = 36.5
+
+# runs of each ramp and the clamps on TRIG, as the deck names them
+PAD_STATES = {"low": "at 0 V", "follow": "following VDD"}
+CLAMPS = ("rail_clamp", "padp_clamp", "padn_clamp", "padp_vdd_clamp", "padn_vdd_clamp")
 
 
 def trigger_rc(environment, folder=None):
@@ -31,17 +35,27 @@ def trigger_rc(environment, folder=None):
 def results(figures, resistance, capacitance):
     lines = []
 
-    # check both runs and their peaks
-    for prefix in ("", "fast_"):
-        finished(figures, "us", prefix)
-        for name in ("clamp_ua", "rail_vdd_ua"):
-            not_negative(figures, f"{prefix}{name}")
-        positive(figures, f"{prefix}trig_peak_v")
+    # check every run and take the pad state with the larger sum
+    for speed in ("", "fast_"):
+        peaks = {}
+        for state in PAD_STATES:
+            run = f"{speed}{state}_"
+            finished(figures, "us", run)
+            for name in CLAMPS + ("rail_vdd",):
+                not_negative(figures, f"{run}{name}_ua")
+            positive(figures, f"{run}trig_peak_v")
+            peaks[state] = not_negative(figures, f"{run}clamp_ua")
+        state, peak = worst(peaks)
+        clamps = ", ".join(f"{name} {figure(figures, f'{speed}{state}_{name}_ua'):.4g}" for name in CLAMPS)
+        print(f"ramp_post: {speed}clamp_ua {peak:.4g} uA with the pads {PAD_STATES[state]} ({clamps})",
+              file=sys.stderr)
+        lines.append(f"{speed}clamp_ua = {peak:.6g}")
+        lines.append(f"{speed}clamp_pads_follow = {int(state == 'follow')}")
 
-    # compare the slow ramp's TRIG peak with slope times RC
-    slope = 1e6 * positive(figures, "slope_v_per_us")
+    # compare the slow ramp's TRIG peak with slope times RC, pads at 0 V
+    slope = 1e6 * positive(figures, "low_slope_v_per_us")
     hand = slope * resistance * capacitance
-    trig = positive(figures, "trig_peak_v")
+    trig = positive(figures, "low_trig_peak_v")
     print(f"ramp_post: R {resistance / 1e3:.2f} kOhm, C {capacitance * 1e12:.3f} pF, "
           f"RC {resistance * capacitance * 1e6:.3f} us", file=sys.stderr)
     lines.append(f"trig_hand_v = {hand:.6g}")

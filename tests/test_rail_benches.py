@@ -1,4 +1,4 @@
-# Rail clamp bench scripts
+# Rail clamp and pad bench scripts
 
 import os
 import subprocess
@@ -15,6 +15,7 @@ import bench_figures  # noqa: E402
 import edge_post  # noqa: E402
 import leak_post  # noqa: E402
 import ramp_post  # noqa: E402
+import signal_post  # noqa: E402
 from bench_figures import BenchError  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "buslessclamp.toml"
@@ -24,15 +25,24 @@ TT = {"SIGNOFF_RES": "typ", "SIGNOFF_CAP": "typ", "SIGNOFF_TEMP": "25"}
 
 def leak_figures():
     return {"vdd_ua": "2.1", "rail_vdd_ua": "1.8", "padp_vdd_ua": "0.15", "padn_vdd_ua": "0.15",
-            "replica_ua": "1.75"}
+            "replica_ua": "1.75", "pad_low_na": "246", "pad_high_na": "179"}
 
 
 def ramp_figures():
-    figures = {"slope_v_per_us": "0.132", "trig_peak_v": "0.091"}
-    for prefix, stop in (("", "12"), ("fast_", "3")):
-        figures |= {f"{prefix}stop_us": stop, f"{prefix}end_us": stop, f"{prefix}clamp_ua": "0.4",
-                    f"{prefix}rail_vdd_ua": "0.9", f"{prefix}trig_peak_v": "0.091"}
+    figures = {}
+    for speed, stop, slope in (("", "12", "0.132"), ("fast_", "3", "1.32")):
+        for state in ramp_post.PAD_STATES:
+            run = f"{speed}{state}_"
+            figures |= {f"{run}stop_us": stop, f"{run}end_us": stop, f"{run}slope_v_per_us": slope,
+                        f"{run}clamp_ua": "0.4", f"{run}rail_vdd_ua": "0.9", f"{run}trig_peak_v": "0.091"}
+            figures |= {f"{run}{clamp}_ua": "0.08" for clamp in ramp_post.CLAMPS}
     return figures
+
+
+def signal_figures():
+    return {"stop_ns": "8", "end_ns": "8", "trig_peak_v": "0.0018",
+            "local_clamp_ua": "0.67", "local_peak_ns": "1.02", "local_dc_ua": "0.65",
+            "vdd_pad_clamp_ua": "1.3e-07", "vdd_pad_peak_ns": "4.02", "vdd_pad_dc_ua": "3.5e-05"}
 
 
 def edge_figures():
@@ -129,6 +139,34 @@ def test_worse_pad_is_taken(padp, padn):
     assert lines_to_dict(leak_post.results(figures, 10.0))["pad_vdd_ua"] == pytest.approx(0.2)
 
 
+@pytest.mark.parametrize("low, high, high_worse", [("300", "700", 1), ("700", "300", 0)])
+def test_worse_pad_state_is_taken(low, high, high_worse):
+    figures = lines_to_dict(leak_post.results(leak_figures() | {"pad_low_na": low, "pad_high_na": high}, 10.0))
+    assert figures["pad_na"] == pytest.approx(700)
+    assert figures["pad_high_worse"] == high_worse
+
+
+@pytest.mark.parametrize("name", ["pad_low_na", "pad_high_na"])
+def test_missing_pad_state_fails(name):
+    figures = leak_figures()
+    del figures[name]
+    with pytest.raises(BenchError, match=name):
+        leak_post.results(figures, 10.0)
+
+
+def test_pad_leaking_the_wrong_way_fails():
+    with pytest.raises(BenchError, match="wrong way"):
+        leak_post.results(leak_figures() | {"pad_high_na": "-179"}, 10.0)
+
+
+@pytest.mark.parametrize("name", ["leak_pad", "leak_pad_at_1v32"])
+def test_pad_just_past_the_row_misses_it(name):
+    row = rows()[name]
+    figures = leak_figures() | {"pad_high_na": f"{row['max'] * 1.0001:.9g}"}
+    pad_na = lines_to_dict(leak_post.results(figures, 10.0))["pad_na"]
+    assert not within(row, pad_na)
+
+
 def test_unmetered_branch_fails():
     figures = leak_figures() | {"vdd_ua": f"{2.1 * (1 + 1.01 * leak_post.SUM_TOLERANCE):.9g}"}
     with pytest.raises(BenchError, match="no meter"):
@@ -200,22 +238,55 @@ def test_trigger_ratio():
     assert figures["trig_ratio"] == pytest.approx(0.091 / hand, rel=1e-5)
 
 
-def test_fast_run_stopped_short_fails():
-    figures = ramp_figures() | {"fast_end_us": "2.5"}
-    with pytest.raises(BenchError, match="fast run stopped"):
+@pytest.mark.parametrize("speed", ["", "fast_"])
+@pytest.mark.parametrize("low, follow, follow_worse", [("84.1", "93.4", 1), ("93.4", "84.1", 0)])
+def test_worse_ramp_pad_state_is_taken(speed, low, follow, follow_worse):
+    figures = ramp_figures() | {f"{speed}low_clamp_ua": low, f"{speed}follow_clamp_ua": follow}
+    results = lines_to_dict(ramp_post.results(figures, 160e3, 4e-12))
+    assert results[f"{speed}clamp_ua"] == pytest.approx(93.4)
+    assert results[f"{speed}clamp_pads_follow"] == follow_worse
+
+
+def test_ramp_states_stay_apart():
+    figures = ramp_figures() | {"follow_clamp_ua": "93.4", "fast_low_clamp_ua": "81600"}
+    results = lines_to_dict(ramp_post.results(figures, 160e3, 4e-12))
+    assert results["clamp_ua"] == pytest.approx(93.4)
+    assert results["fast_clamp_ua"] == pytest.approx(81600)
+    assert results["fast_clamp_pads_follow"] == 0
+
+
+def test_ramp_just_past_the_row_misses_it():
+    row = rows()["ramp_to_1v32"]
+    figures = ramp_figures() | {"low_clamp_ua": f"{row['max'] * 1.0001:.9g}"}
+    clamp_ua = lines_to_dict(ramp_post.results(figures, 160e3, 4e-12))["clamp_ua"]
+    assert not within(row, clamp_ua)
+    assert not within(rows()["ramp"], clamp_ua)
+
+
+@pytest.mark.parametrize("run", ["low_", "follow_", "fast_low_", "fast_follow_"])
+def test_ramp_run_stopped_short_fails(run):
+    figures = ramp_figures()
+    figures[f"{run}end_us"] = f"{0.9 * float(figures[f'{run}stop_us']):g}"
+    with pytest.raises(BenchError, match="stopped"):
         ramp_post.results(figures, 160e3, 4e-12)
 
 
-def test_missing_fast_peak_fails():
+@pytest.mark.parametrize("clamp", ramp_post.CLAMPS)
+def test_missing_clamp_peak_fails(clamp):
     figures = ramp_figures()
-    del figures["fast_clamp_ua"]
-    with pytest.raises(BenchError, match="fast_clamp_ua"):
+    del figures[f"fast_follow_{clamp}_ua"]
+    with pytest.raises(BenchError, match=f"fast_follow_{clamp}_ua"):
         ramp_post.results(figures, 160e3, 4e-12)
 
 
 def test_negative_clamp_current_fails():
     with pytest.raises(BenchError, match="wrong way"):
-        ramp_post.results(ramp_figures() | {"clamp_ua": "-0.4"}, 160e3, 4e-12)
+        ramp_post.results(ramp_figures() | {"low_clamp_ua": "-0.4"}, 160e3, 4e-12)
+
+
+def test_garbled_ramp_peak_fails():
+    with pytest.raises(BenchError, match="not a number"):
+        ramp_post.results(ramp_figures() | {"follow_clamp_ua": "$&clamp_ua"}, 160e3, 4e-12)
 
 
 @pytest.mark.skipif(not KIT_MODELS.is_dir(), reason="the kit is not installed")
@@ -249,10 +320,66 @@ def test_ramp_post_runs(tmp_path):
 
 def test_ramp_post_fails_loudly(tmp_path):
     figures = ramp_figures()
-    del figures["slope_v_per_us"]
+    del figures["low_slope_v_per_us"]
     result = run_post("ramp_post.py", tmp_path, as_log(figures))
     assert result.returncode == 1
-    assert "slope_v_per_us" in result.stderr
+    assert "low_slope_v_per_us" in result.stderr
+
+
+# signal figures
+
+def test_signal_figures():
+    figures = lines_to_dict(signal_post.results(signal_figures()))
+    assert figures == {"clamp_ua": pytest.approx(0.67), "clamp_vdd_pad": 0,
+                       "dc_ratio": pytest.approx(0.67 / 0.65, rel=1e-5)}
+
+
+@pytest.mark.parametrize("local, vdd_pad, vdd_pad_worse", [("0.3", "0.7", 1), ("0.7", "0.3", 0)])
+def test_larger_signal_clamp_is_taken(local, vdd_pad, vdd_pad_worse):
+    figures = signal_figures() | {"local_clamp_ua": local, "vdd_pad_clamp_ua": vdd_pad,
+                                  "local_dc_ua": "0.35", "vdd_pad_dc_ua": "0.68"}
+    results = lines_to_dict(signal_post.results(figures))
+    assert results["clamp_ua"] == pytest.approx(0.7)
+    assert results["clamp_vdd_pad"] == vdd_pad_worse
+    expected = 0.7 / 0.68 if vdd_pad_worse else 0.7 / 0.35
+    assert results["dc_ratio"] == pytest.approx(expected, rel=1e-5)
+
+
+def test_signal_just_past_the_row_misses_it():
+    row = rows()["signal"]
+    figures = signal_figures() | {"vdd_pad_clamp_ua": f"{row['max'] * 1.0001:.9g}", "vdd_pad_dc_ua": "100"}
+    clamp_ua = lines_to_dict(signal_post.results(figures))["clamp_ua"]
+    assert not within(row, clamp_ua)
+
+
+@pytest.mark.parametrize("name", ["local_clamp_ua", "vdd_pad_clamp_ua", "local_dc_ua", "stop_ns", "end_ns"])
+def test_missing_signal_figure_fails(name):
+    figures = signal_figures()
+    del figures[name]
+    with pytest.raises(BenchError, match=name):
+        signal_post.results(figures)
+
+
+def test_stalled_signal_run_fails():
+    with pytest.raises(BenchError, match="point limit"):
+        signal_post.results(signal_figures() | {"end_ns": "5.2"})
+
+
+def test_zero_dc_current_fails():
+    with pytest.raises(BenchError, match="positive"):
+        signal_post.results(signal_figures() | {"local_dc_ua": "0"})
+
+
+def test_signal_post_runs(tmp_path):
+    result = run_post("signal_post.py", tmp_path, as_log(signal_figures()))
+    assert result.returncode == 0
+    assert "clamp_ua = 0.67" in result.stdout
+
+
+def test_signal_post_fails_loudly(tmp_path):
+    result = run_post("signal_post.py", tmp_path, as_log(signal_figures() | {"vdd_pad_clamp_ua": "garbled"}))
+    assert result.returncode == 1
+    assert "vdd_pad_clamp_ua" in result.stderr
 
 
 # edge figures
@@ -303,7 +430,8 @@ def test_post_without_environment_fails(tmp_path):
 
 # bounds of the rows
 
-@pytest.mark.parametrize("name, typical", [("leak_rail_device", 1.03), ("ramp_trig_hand", 1.05)])
+@pytest.mark.parametrize("name, typical", [("leak_rail_device", 1.03), ("ramp_trig_hand", 1.05),
+                                           ("signal_dc_check", 1.03)])
 def test_cross_check_band_catches_a_factor_of_two(name, typical):
     row = rows()[name]
     print(f"{name}: {row.get('min')} to {row.get('max')}")
@@ -312,7 +440,9 @@ def test_cross_check_band_catches_a_factor_of_two(name, typical):
     assert not within(row, typical / 2)
 
 
-@pytest.mark.parametrize("name", ["leak_rail_device", "ramp_trig_hand", "leak_vdd", "ramp", "edge"])
+@pytest.mark.parametrize("name", ["leak_rail_device", "ramp_trig_hand", "signal_dc_check", "leak_vdd",
+                                  "leak_vdd_at_1v32", "leak_pad", "leak_pad_at_1v32", "ramp", "ramp_to_1v32",
+                                  "edge", "signal"])
 def test_value_just_past_each_bound_fails(name):
     row = rows()[name]
     for bound, step in ((row.get("min"), -1e-6), (row.get("max"), 1e-6)):

@@ -146,7 +146,7 @@ locked specification, `signoff/buslessclamp.limits.toml` and `signoff/window.tom
 which are copies of the project's locked files and are never edited here. The
 configuration adds the finger bench (`bench/finger.sp`), whose rows stand in for the
 logic check on the four finger cells, the trigger bench (`bench/trigger.sp`), which
-does the same for bc_test_cap_cmim and bc_test_rppd, and the three benches of the rail clamp.
+does the same for bc_test_cap_cmim and bc_test_rppd, and the four benches of the rail clamp and the pad devices.
 
 `bc_guard_ring` has no device and only supply ports, so a bench has nothing to measure
 on it. The command then reports it under logic as having no output and no logic to
@@ -198,52 +198,91 @@ this resistor begins with `rppd`.
 The bench stands in for the logic check on the test cell. You can run it alone with
 `signoff sim signoff/buslessclamp.toml trigger --corner ss`.
 
-## Rail clamp benches
+## Rail clamp and pad benches
 
-Three benches measure the extracted `bc_rail_clamp` (ports VDD TRIG TRIGB VSS) through
-its ports alone, at all five corners. You can run one alone, for example with
-`signoff sim signoff/buslessclamp.toml ramp --corner ff_hot`.
+Four benches measure `bc_rail_clamp` and the devices of both pads through their ports
+alone, at all five corners. Each pad (PADP, PADN) holds one `bc_pad_clamp`, one
+`bc_vdd_pad_clamp`, one `bc_up_diode_x24` and one `bc_down_diode_s`, and the rail clamp's
+TRIG and TRIGB drive both pads.
 
-Sign-off refuses the locked rows leak_vdd, ramp and edge over several corners, because
-their decks hold VDD at the fixed 1.32 V that the specification names, or leave it
+| Cell | Ports | Content |
+|---|---|---|
+| bc_pad_clamp | PAD TRIG VSS | local clamp, sg13_lv_nmos W 50 um, L 0.13 um, 5 fingers, drain on PAD |
+| bc_vdd_pad_clamp | VDD TRIG PAD VSS | VDD-to-pad clamp, sg13_lv_nmos W 30 um, L 0.13 um, 3 fingers, drain on VDD, source on PAD, bulk on VSS |
+| bc_up_diode_x24 | PAD VDD TRIGB | pad-to-VDD PMOS, one sg13_lv_pmos W 120 um, L 0.18 um, 24 fingers with shared drains, gate on TRIGB |
+
+The pad devices have schematics but no layouts yet, so you run the benches on the
+schematic, for example with `signoff sim signoff/buslessclamp.toml ramp --corner ff_hot
+--schematic`. The decks never probe inside a cell, so they run unchanged on the extracted
+netlists once the layouts exist.
+
+Sign-off refuses the locked rows leak_vdd, leak_pad, ramp and edge over several corners,
+because their decks hold VDD at the fixed 1.32 V that the specification names, or leave it
 unpowered in the zap, and the locked rows give no reason for it. Each of them stays open
 in `signoff/pending` with a reason that starts with `tool:`, and a row of the project's own
 judges the same figure against the same bound in its place: leak_vdd_at_1v32,
-ramp_to_1v32 and edge_unpowered. The stretch row ramp_fast is refused the same way, so it
-has no extracted figure yet. Fault gate_leak_50k is judged on leak_vdd_at_1v32.
+leak_pad_at_1v32, ramp_to_1v32 and edge_unpowered. The stretch row ramp_fast is refused the
+same way. The signal deck runs at the corner's supply, so the locked row signal is judged
+as it stands. Fault gate_leak_50k is judged on leak_vdd_at_1v32.
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| leak (`bench/leak.sp`) | VDD at a fixed 1.32 V, both pads at 0 V, TRIG and TRIGB left to the cell | `vdd_ua`, `rail_vdd_ua`, `rail_share`, `pad_vdd_ua`, `rail_ratio` |
-| ramp (`bench/ramp.sp`) | VDD ramps from 0 to 1.32 V in 10 us, then in 1 us | `clamp_ua`, `fast_clamp_ua`, `rail_vdd_ua`, `trig_peak_v`, `trig_ratio` |
+| leak (`bench/leak.sp`) | VDD at a fixed 1.32 V, TRIG and TRIGB left to the cell, solved with both pads at 0 V and again with PADP at 1.32 V | `vdd_ua`, `pad_na`, `pad_low_na`, `pad_high_na`, `pad_high_worse`, `rail_vdd_ua`, `rail_share`, `pad_vdd_ua`, `rail_ratio` |
+| ramp (`bench/ramp.sp`) | VDD ramps from 0 to 1.32 V in 10 us and in 1 us, each with the pads at 0 V and with the pads following VDD | `clamp_ua`, `clamp_pads_follow`, `fast_clamp_ua`, `fast_clamp_pads_follow`, `trig_ratio` |
+| signal (`bench/signal.sp`) | VDD at the corner's supply, PADP steps from 0.6 to 1.2 V in 20 ps at 1 ns and back at 4 ns, PADN is its complement | `clamp_ua`, `clamp_vdd_pad`, `local_clamp_ua`, `vdd_pad_clamp_ua`, `dc_ratio` |
 | edge (`bench/edge.sp`) | 500 V HBM zap into VDD with 100 pF from VDD to VSS | `on_ns` |
 
-The leak bench places the pad devices that exist, 24 `bc_up_diode_s` fingers and one
-`bc_down_diode_s` on each pad, so `vdd_ua` holds the rail clamp and the 48 gated PMOS
-fingers. The local clamps and the VDD-to-pad clamps will be added with their cells.
-`rail_share` is the rail clamp's current over the 10 uA of leak_vdd.
+`vdd_ua` is the VDD current with both pads at 0 V, and `rail_share` is the rail clamp's
+part of it over the 10 uA of leak_vdd. `pad_na` is the larger PADP current of two states,
+PADP at 0 V and at 1.32 V with PADN at 0 V. `pad_high_worse` is 1 when the 1.32 V state
+gave it. At 0 V the PMOS and the VDD-to-pad clamp leak into the pad from VDD, and at
+1.32 V the local clamp and the down diode leak from it to VSS.
 
-The clamp's channel current on the ramp is taken from a replica of the clamp device
-(W 500 um, L 0.13 um, 50 fingers), whose gate follows TRIG through a unity VCVS. The edge
-is the first time at which the current out of the cell's VSS port reaches half the source
-current, passing over points where the source carries under 1 % of 500 V / 1.5 kOhm. The
-edge run stops at 100 ns in 10 ps steps, because only the first crossing counts. A run
-that never crosses reports its end time, so it misses the row.
+Channel currents are taken from replicas of the clamp devices, because devices inside a
+cell are renumbered in an extracted netlist, and because the current at a clamp's terminal
+on a fast edge is mostly displacement current. Each replica has the size of its clamp and
+the same drain and source nodes, and its gate follows TRIG through a unity VCVS, so it
+never loads TRIG. The ramp bench has one replica for each of the five clamps on TRIG.
+`clamp_ua` is the peak of their summed magnitudes in the pad state that gives the larger
+peak, and `clamp_pads_follow` is 1 when that is the pads following VDD. The post script
+prints each clamp's peak in that state, and each run's own figures carry its name as a
+prefix (`low_`, `follow_`, `fast_low_` and `fast_follow_`). The ramp leaves the down
+diodes out, because the stock dantenna stalls a slow ramp, and a driven pad carries
+nothing that they could change.
 
-| Row | Figure | Bound | Worst in `make test` |
+The signal bench has replicas of PADP's local clamp and VDD-to-pad clamp. `clamp_ua` is
+the larger of their peaks, and `clamp_vdd_pad` is 1 when the VDD-to-pad clamp gave it.
+After the run, a lone device of each clamp's size is solved at DC at the gate, drain and
+source voltages of its replica's peak. `dc_ratio` is the larger clamp's peak over that DC
+current. The DC current is read at the device's source, because at ss_cold the drain's
+junction leakage is several times the channel current. The run is 8 ns in 1 ps steps and
+stops at 16000 points.
+
+The edge is the first time at which the current out of the cell's VSS port reaches half
+the source current, passing over points where the source carries under 1 % of
+500 V / 1.5 kOhm. The edge run stops at 100 ns in 10 ps steps, because only the first
+crossing counts. A run that never crosses reports its end time, so it misses the row.
+
+The figures below are the worst over the five corners on the schematic.
+
+| Row | Figure | Bound | Worst on the schematic |
 |---|---|---|---|
-| leak_vdd_at_1v32 (for leak_vdd) | `leak.vdd_ua`, 25 and 125 C | 10 uA | 7.99 uA (ff_hot, 125 C) |
-| ramp_to_1v32 (for ramp) | `ramp.clamp_ua` | 100 uA | 75.8 uA (ff_hot) |
-| edge_unpowered (for edge) | `edge.on_ns` | 2 ns | 1.23 ns (ss) |
-| leak_rail_device | `leak.rail_ratio`, the cell's rail current over a lone clamp device, 25 and 125 C | 0.95 to 1.2 | 1.019 to 1.043 |
-| ramp_trig_hand | `ramp.trig_ratio`, the TRIG peak of the 10 us ramp over slope times RC | 0.8 to 1.2 | 1.056 to 1.074 |
+| leak_vdd_at_1v32 (for leak_vdd) | `leak.vdd_ua`, 25 and 125 C | 10 uA | 8.91 uA (ff_hot, 125 C) |
+| leak_pad_at_1v32 (for leak_pad) | `leak.pad_na`, 25 and 125 C | 1000 nA | 910 nA (ff_hot, 125 C, PADP at 0 V) |
+| ramp_to_1v32 (for ramp) | `ramp.clamp_ua` | 100 uA | 93.4 uA (ff_hot, pads following VDD) |
+| edge_unpowered (for edge) | `edge.on_ns` | 2 ns | 1.22 ns (ss) |
+| signal | `signal.clamp_ua` | 100 uA | 0.669 uA (ff_hot, local clamp) |
+| leak_rail_device | `leak.rail_ratio`, the cell's rail current over a lone clamp device, 25 and 125 C | 0.95 to 1.2 | 1.023 to 1.098 |
+| ramp_trig_hand | `ramp.trig_ratio`, the TRIG peak of the 10 us ramp with the pads at 0 V over slope times RC | 0.8 to 1.2 | 1.050 to 1.069 |
+| signal_dc_check | `signal.dc_ratio`, the larger clamp's peak over the DC current at its voltages | 0.9 to 1.1 | 1.024 to 1.041 |
 
-On the schematic the 1 us ramp of the stretch row ramp_fast draws 76.8 mA at ff_hot
-(`signoff sim ... ramp --corner ff_hot --schematic`), as the sizing study found.
+On the schematic the 1 us ramp of the stretch row ramp_fast draws 92.5 mA at ff_hot with
+the pads following VDD, against 89.9 mA in the sizing study, which lumps the wiring into
+each path.
 
 The hand RC of ramp_trig_hand comes from the kit's rsh_rppd and cap_carea at the corner,
 for the schematic's ten rppd bars of 0.5 x 31.97 um and two cap_cmim plates of
-36.5 x 36.5 um. Both cross-check bands fail a factor of 2 either way.
+36.5 x 36.5 um. The three cross-check bands fail a factor of 2 either way.
 
 ## Faults
 
@@ -255,8 +294,8 @@ passing item into a failing one.
 | short_up_diode_channel | the up-diode fingers back at L 0.13 um, in layout and schematic | row finger_leak_up |
 | gate_leak_50k | a 50 kOhm rppd (three bars of 0.5 x 32.5 um) from TRIG to VDD in bc_rail_clamp, in layout and schematic, after the leaking pre-driver of the three-state leakage paper, section 6 | row leak_vdd_at_1v32, which stands in for leak_vdd |
 
-With gate_leak_50k the divider lifts TRIG and the clamp conducts, so VDD draws 0.19 A at
-ff (`make test`). The other faults of the architecture (overlapping_fingers, lost_via_stack
+With gate_leak_50k the divider lifts TRIG and every clamp on it conducts, so VDD draws
+0.27 A at ff on the schematic. The other faults of the architecture (overlapping_fingers, lost_via_stack
 and trigger_cap_tenth) come with the parts they test, and each has a row in
 `signoff/pending` until then.
 
