@@ -130,9 +130,10 @@ peaks at 0.320 A into a short with a 3.2 ns rise.
        ss_cold. VDD is then only 1.45 V and 1.56 V, so the excess is mostly the
        gated PMOS junction's drop at 287 mA. Every other MOS stays below
        2.0 V, the PADN PMOS closest at 1.91 V (ss_cold).
-     - Still open, because the pad clamp is not built. The rule that every
-       clamp MOS stays below its own least BVDSS in every zap, or is a device
-       rated for the PAD window, is part of the pending row of bc_pad_clamp.
+     - Still open. bc_pad_clamp is drawn, but only the hbm bench (step 6) can
+       run the zap on it. The rule that every clamp MOS stays below its own
+       least BVDSS in every zap while its gate is off is the locked row
+       hbm_off_bv, which the sizing study does not meet (1.06 at ss_cold).
        The study did not settle whether a DC breakdown figure is the right
        bound for a nanosecond pulse.
    * - 2
@@ -157,9 +158,11 @@ peaks at 0.320 A into a short with a 3.2 ns rise.
        gives 3.9 nA/um (473 nA on the pad, 7.8 uA on VDD). The finger bench
        row finger_leak_up holds every corner of the extracted fingers to
        8.3 nA/um with PAD at 0 V, and the fault short_up_diode_channel, which
-       draws the fingers back at 0.13 um, must fail that row. The rule that the leak bench reports the
-       larger of PAD at 0 V and 1.32 V, and takes VDD with both pads low, is
-       part of its pending row.
+       draws the fingers back at 0.13 um, must fail that row. The leak bench
+       reports the larger of PAD at 0 V and 1.32 V and takes VDD with both
+       pads low. On the extracted pad devices and rail clamp PADP leaks
+       905.6 nA at ff_hot, 125 C, with PAD at 0 V (row leak_pad_at_1v32 in
+       ``make test``).
    * - 4
      - The ramp bench leaves out the local clamps, which could take the sum
        past 100 uA (85 uA alone, about 102 uA in all).
@@ -167,9 +170,11 @@ peaks at 0.320 A into a short with a 3.2 ns rise.
        current, but the sum is 87.8 uA (73.2 uA alone), under 100 uA. The
        study leaves the dantennas out of this run, because the stock model
        stalls a slow ramp at 125 C.
-     - Not built yet. The rule that the ramp bench sums the rail clamp and
-       both local clamps, with both pads following VDD, is part of its
-       pending row.
+     - Fixed. The ramp bench sums the channel currents of all five clamps on
+       TRIG from replicas, with the pads at 0 V and following VDD, and reports
+       the larger. On the extracted cells it gives 96.0 uA at ff_hot with the
+       pads following VDD (row ramp_to_1v32 in ``make test``, which stands in
+       for the locked row ramp). The margin is 4 uA.
 
 At L 0.18 um the PS zap changes little: PADP peaks at 2.67 V (tt) and 2.75 V
 (ss_cold) against 2.66 V and 2.75 V at 0.13 um, and the ramp sum is unchanged.
