@@ -242,18 +242,9 @@ The bench stands in for the logic check on the test cell. You can run it alone w
 Four benches measure `bc_rail_clamp` and the devices of both pads through their ports
 alone, at all five corners. Each pad (PADP, PADN) holds one `bc_pad_clamp`, one
 `bc_vdd_pad_clamp`, one `bc_up_diode_x24` and one `bc_down_diode_s`, and the rail clamp's
-TRIG and TRIGB drive both pads.
-
-| Cell | Ports | Content |
-|---|---|---|
-| bc_pad_clamp | PAD TRIG VSS | local clamp, sg13_lv_nmos W 50 um, L 0.13 um, 5 fingers, drain on PAD |
-| bc_vdd_pad_clamp | VDD TRIG PAD VSS | VDD-to-pad clamp, sg13_lv_nmos W 30 um, L 0.13 um, 3 fingers, drain on VDD, source on PAD, bulk on VSS |
-| bc_up_diode_x24 | PAD VDD TRIGB | pad-to-VDD PMOS, one sg13_lv_pmos W 120 um, L 0.18 um, 24 fingers with shared drains, gate on TRIGB |
-
-The pad devices have schematics but no layouts yet, so you run the benches on the
-schematic, for example with `signoff sim signoff/buslessclamp.toml ramp --corner ff_hot
---schematic`. The decks never probe inside a cell, so they run unchanged on the extracted
-netlists once the layouts exist.
+TRIG and TRIGB drive both pads. `make test` runs them on the extracted cells, and you can
+run one alone with `signoff sim signoff/buslessclamp.toml ramp --corner ff_hot`. The decks
+never probe inside a cell, because an extracted netlist renumbers its devices.
 
 Sign-off refuses the locked rows leak_vdd, leak_pad, ramp and edge over several corners,
 because their decks hold VDD at the fixed 1.32 V that the specification names, or leave it
@@ -302,25 +293,26 @@ the source current, passing over points where the source carries under 1 % of
 500 V / 1.5 kOhm. The edge run stops at 100 ns in 10 ps steps, because only the first
 crossing counts. A run that never crosses reports its end time, so it misses the row.
 
-The figures below are the worst over the five corners on the schematic.
+The figures below are the worst over the five corners on the extracted cells.
 
-| Row | Figure | Bound | Worst on the schematic |
+| Row | Figure | Bound | Worst in `make test` |
 |---|---|---|---|
-| leak_vdd_at_1v32 (for leak_vdd) | `leak.vdd_ua`, 25 and 125 C | 10 uA | 8.91 uA (ff_hot, 125 C) |
-| leak_pad_at_1v32 (for leak_pad) | `leak.pad_na`, 25 and 125 C | 1000 nA | 910 nA (ff_hot, 125 C, PADP at 0 V) |
-| ramp_to_1v32 (for ramp) | `ramp.clamp_ua` | 100 uA | 93.4 uA (ff_hot, pads following VDD) |
-| edge_unpowered (for edge) | `edge.on_ns` | 2 ns | 1.22 ns (ss) |
-| signal | `signal.clamp_ua` | 100 uA | 0.669 uA (ff_hot, local clamp) |
-| leak_rail_device | `leak.rail_ratio`, the cell's rail current over a lone clamp device, 25 and 125 C | 0.95 to 1.2 | 1.023 to 1.098 |
-| ramp_trig_hand | `ramp.trig_ratio`, the TRIG peak of the 10 us ramp with the pads at 0 V over slope times RC | 0.8 to 1.2 | 1.050 to 1.069 |
+| leak_vdd_at_1v32 (for leak_vdd) | `leak.vdd_ua`, 25 and 125 C | 10 uA | 8.83 uA (ff_hot, 125 C) |
+| leak_pad_at_1v32 (for leak_pad) | `leak.pad_na`, 25 and 125 C | 1000 nA | 905.6 nA (ff_hot, 125 C, PADP at 0 V) |
+| ramp_to_1v32 (for ramp) | `ramp.clamp_ua` | 100 uA | 96.0 uA (ff_hot, pads following VDD) |
+| edge_unpowered (for edge) | `edge.on_ns` | 2 ns | 1.23 ns (ss) |
+| signal | `signal.clamp_ua` | 100 uA | 0.661 uA (ff_hot, local clamp) |
+| leak_rail_device | `leak.rail_ratio`, the cell's rail current over a lone clamp device, 25 and 125 C | 0.95 to 1.2 | 1.022 to 1.045 |
+| ramp_trig_hand | `ramp.trig_ratio`, the TRIG peak of the 10 us ramp with the pads at 0 V over slope times RC | 0.8 to 1.2 | 1.062 to 1.082 |
 | signal_dc_check | `signal.dc_ratio`, the larger clamp's peak over the DC current at its voltages | 0.9 to 1.1 | 1.024 to 1.041 |
 
-On the schematic the 1 us ramp of the stretch row ramp_fast draws 92.5 mA at ff_hot with
+The ramp row keeps only 4 uA of margin at ff_hot, where the rail clamp carries most of it
+and each local clamp about 8 uA. On the schematic the 1 us ramp of the stretch row ramp_fast draws 92.5 mA at ff_hot with
 the pads following VDD, against 89.9 mA in the sizing study, which lumps the wiring into
 each path.
 
 The hand RC of ramp_trig_hand comes from the kit's rsh_rppd and cap_carea at the corner,
-for the schematic's ten rppd bars of 0.5 x 31.97 um and two cap_cmim plates of
+for the drawn ten rppd bars of 0.5 x 31.97 um and two cap_cmim of
 36.5 x 36.5 um. The three cross-check bands fail a factor of 2 either way.
 
 ## Faults
@@ -334,7 +326,7 @@ passing item into a failing one.
 | gate_leak_50k | a 50 kOhm rppd (three bars of 0.5 x 32.5 um) from TRIG to VDD in bc_rail_clamp, in layout and schematic, after the leaking pre-driver of the three-state leakage paper, section 6 | row leak_vdd_at_1v32, which stands in for leak_vdd |
 
 With gate_leak_50k the divider lifts TRIG and every clamp on it conducts, so VDD draws
-0.27 A at ff on the schematic. The other faults of the architecture (overlapping_fingers, lost_via_stack
+0.27 A at ff (`make test`). The other faults of the architecture (overlapping_fingers, lost_via_stack
 and trigger_cap_tenth) come with the parts they test, and each has a row in
 `signoff/pending` until then.
 
