@@ -306,8 +306,8 @@ The figures below are the worst over the five corners on the extracted cells.
 | ramp_trig_hand | `ramp.trig_ratio`, the TRIG peak of the 10 us ramp with the pads at 0 V over slope times RC | 0.8 to 1.2 | 1.062 to 1.082 |
 | signal_dc_check | `signal.dc_ratio`, the larger clamp's peak over the DC current at its voltages | 0.9 to 1.1 | 1.024 to 1.041 |
 
-The ramp row keeps only 4 uA of margin at ff_hot, where the rail clamp carries most of it
-and each local clamp about 8 uA. On the schematic the 1 us ramp of the stretch row ramp_fast draws 92.5 mA at ff_hot with
+The ramp row keeps only 4 uA of margin at ff_hot. On the schematic the rail clamp carries
+78 uA of it and each local clamp about 8 uA. On the schematic the 1 us ramp of the stretch row ramp_fast draws 92.5 mA at ff_hot with
 the pads following VDD, against 89.9 mA in the sizing study, which lumps the wiring into
 each path.
 
