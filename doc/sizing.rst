@@ -46,8 +46,11 @@ point with one change: the PMOS is one device whose 24 fingers share their
 drains, where the starting point had twelve separate fingers of 10 um. Shared
 drains halve the drain area on PAD, so the largest pad capacitance at ss falls
 from 190 fF to 150 fF, 0.53 of the kit pad's at the same corner. The extracted
-netlist of the drawn cell must therefore show one device of 24 fingers, not
-24 devices in parallel.
+netlist of the drawn cell must therefore carry the shared drain area once.
+Magic extracts bc_up_diode_x24 as 24 devices of W 5 um and gives each half of
+every drain it shares, so PAD carries 22.8 pm2 and 129.1 um of drain, the
+figures that this study simulated, and the finger bench holds the cell's PAD
+capacitance to its hand calculation (row finger_cap_up_x24).
 
 Why this candidate
 ------------------
