@@ -1,6 +1,6 @@
 //! Rail clamp halves
 
-use crate::cell::{Cell, PinUse};
+use crate::cell::{Cell, Geometry, PinUse};
 use crate::cells::{TRIGGER_BARS, TRIGGER_LENGTH, TRIGGER_WIDTH};
 use crate::devices::{self, TapKind, Tech};
 use crate::geom::{grid_up, Rect};
@@ -21,6 +21,9 @@ pub const INVERTER_LENGTH: i64 = 130;
 
 /// Rails of each half, shared with its neighbour at the side edges (nm).
 pub const RAIL_HEIGHT: i64 = 1_000;
+
+/// Height of the VSS rails below the clamp's ring (nm).
+pub const VSS_BELOW: i64 = 1_000;
 
 /// Space kept between blocks of one half (nm).
 pub const BLOCK_GAP: i64 = 1_000;
@@ -107,6 +110,28 @@ pub fn ringed_mos_with_tab(tech: &Tech, channel: Channel, width: i64, length: i6
     Ok(RingedMos { cell, array, ring, outer })
 }
 
+/// The same ringed array mirrored about y = 0, which puts its gate bus at the top.
+fn flipped(mut part: RingedMos) -> RingedMos {
+    let mirror = |r: &Rect| Rect::new(r.x0, -r.y1, r.x1, -r.y0);
+    for shape in &mut part.cell.shapes {
+        if let Geometry::Rect(r) = &shape.geometry {
+            shape.geometry = Geometry::Rect(mirror(r));
+        }
+    }
+    let array = &mut part.array;
+    array.activ = mirror(&array.activ);
+    array.gate_metal = mirror(&array.gate_metal);
+    array.outline = mirror(&array.outline);
+    for column in array.sources.iter_mut().chain(array.drains.iter_mut()) {
+        *column = mirror(column);
+    }
+    for side in &mut part.ring {
+        *side = mirror(side);
+    }
+    part.outer = mirror(&part.outer);
+    part
+}
+
 /// Strips of Metal2 over each column, joined to the metal below by a line of Via1.
 fn columns_up(cell: &mut Cell, back: &Back, columns: &[Rect]) -> Vec<Rect> {
     let mut strips = Vec::new();
@@ -130,55 +155,52 @@ pub fn half(kit: &Kit, side: Half, height: i64) -> Result<Cell, String> {
         Half::Right => "bc_rail_clamp_right",
     });
 
-    // clamp fingers, the implant of their ring on the bottom edge
-    let clamp = ringed_mos(tech, Channel::N, CLAMP_WIDTH, CLAMP_LENGTH, CLAMP_FINGERS)?;
+    // clamp fingers, turned over so that the sources meet the ring's bottom side on the VSS rails
+    let clamp = flipped(ringed_mos_with_tab(tech, Channel::N, CLAMP_WIDTH, CLAMP_LENGTH, CLAMP_FINGERS, crate::pad::GATE_TAB)?);
     let dx = ROUTE_X0 + ROUTE_WIDTH + BLOCK_GAP - clamp.outer.x0;
-    let dy = -clamp.cell.bbox().map_or(clamp.outer.y0, |frame| frame.y0);
+    let dy = VSS_BELOW - clamp.outer.y0;
     let clamp_outer = clamp.outer.shifted(dx, dy);
-    let ring_inner_top = clamp.ring[1].y0 + dy;
+    let ring: Vec<Rect> = clamp.ring.iter().map(|r| r.shifted(dx, dy)).collect();
+    let ring_bottom = *ring.iter().min_by_key(|r| r.y0).expect("a ring has sides");
     let sources: Vec<Rect> = clamp.array.sources.iter().map(|r| r.shifted(dx, dy)).collect();
     let drains: Vec<Rect> = clamp.array.drains.iter().map(|r| r.shifted(dx, dy)).collect();
     let gate = clamp.array.gate_metal.shifted(dx, dy);
-
-    // rails, VSS over the ring's bottom side
-    let vss_rail = Rect::new(0, 0, width, clamp.ring[0].y1 + dy);
-    let trig_rail = Rect::new(0, 0, width, RAIL_HEIGHT);
-    cell.rect(METAL1, vss_rail);
-    cell.rect(METAL2, trig_rail);
+    let activ = clamp.array.activ.shifted(dx, dy);
     merge(&mut cell, clamp.cell, dx, dy);
 
-    // sources up to the ring
+    // VSS rails on Metal1 and Metal2 under the ring's bottom side, joined by Via1 along their length
+    // Keep the cuts half an array space from the side edges, where the next half's cuts meet them.
+    let vss_rail = Rect::new(0, 0, width, ring_bottom.y1);
+    cell.rect(METAL1, vss_rail);
+    cell.rect(METAL2, vss_rail);
+    let edge = crate::geom::grid_up(back.via1_array_space / 2);
+    via1_in(&mut cell, back, vss_rail.grown_xy(-edge, 0));
+
+    // sources down into the ring
     for source in &sources {
-        cell.rect(METAL1, Rect::new(source.x0, source.y0, source.x1, ring_inner_top));
+        cell.rect(METAL1, Rect::new(source.x0, ring_bottom.y1, source.x1, source.y1));
     }
 
-    // drains up to the VDD rail
+    // drains up to the VDD rail, and the TRIG rail above it
     let vdd_rail = Rect::new(0, clamp_outer.y1 + BLOCK_GAP / 2, width, clamp_outer.y1 + BLOCK_GAP / 2 + RAIL_HEIGHT);
+    let trig_rail = Rect::new(0, vdd_rail.y1 + BLOCK_GAP / 2, width, vdd_rail.y1 + BLOCK_GAP / 2 + RAIL_HEIGHT);
     cell.rect(METAL2, vdd_rail);
+    cell.rect(METAL2, trig_rail);
     for strip in columns_up(&mut cell, back, &drains) {
         cell.rect(METAL2, Rect::new(strip.x0, strip.y0, strip.x1, vdd_rail.y1));
     }
 
-    // gate bus down to the TRIG rail
-    let gate_cuts = Back::cuts(
-        Rect::new(gate.x0 + back.via1_endcap, gate.y0, gate.x1 - back.via1_endcap, gate.y1),
-        back.via1_size,
-        back.via1_space,
-        back.via1_array_space,
-        back.via1_array_count,
-    );
-    cell.rects(VIA1, &gate_cuts);
-    cell.rect(METAL2, Rect::new(gate.x0, 0, gate.x1, gate.y1));
-
-    // TRIG route up the left edge
-    let route_bottom = vss_rail.y1 + back.metal1_space.max(BLOCK_GAP / 2);
-    let above = vdd_rail.y1 + BLOCK_GAP;
-    let route_foot = Rect::new(ROUTE_X0, 0, ROUTE_X0 + ROUTE_WIDTH, route_bottom + ROUTE_WIDTH);
-    cell.rect(METAL2, route_foot);
-    via1_in(&mut cell, back, Rect::new(ROUTE_X0, route_bottom, ROUTE_X0 + ROUTE_WIDTH, route_bottom + ROUTE_WIDTH));
+    // gate out at its tab to the TRIG route, which rises to the TRIG rail
+    let landing = Rect::new(gate.x0, gate.y0, activ.x0 - back.metal_space, gate.y1);
+    via1_in(&mut cell, back, landing);
+    cell.rect(METAL2, Rect::new(ROUTE_X0, gate.y0, landing.x1, gate.y1));
+    via1_in(&mut cell, back, Rect::new(ROUTE_X0, gate.y0, ROUTE_X0 + ROUTE_WIDTH, gate.y1));
+    via1_in(&mut cell, back, Rect::new(ROUTE_X0, trig_rail.y0, ROUTE_X0 + ROUTE_WIDTH, trig_rail.y1));
+    let route_bottom = gate.y0;
+    let above = trig_rail.y1 + BLOCK_GAP;
 
     // block above the VDD rail
-    let (route_top, trigb) = match side {
+    let (block_top, trigb) = match side {
         Half::Right => {
             let inverter = inverter(&mut cell, kit, Rect::new(clamp_outer.x0, above, width, height), vdd_rail, clamp_outer)?;
             (inverter.gate_line.y1, Some(inverter.output))
@@ -191,10 +213,10 @@ pub fn half(kit: &Kit, side: Half, height: i64) -> Result<Cell, String> {
 
     // trigger capacitor
     capacitor(&mut cell, kit, width, height, trig_rail, vdd_rail)?;
-    cell.rect(METAL1, Rect::new(ROUTE_X0, route_bottom, ROUTE_X0 + ROUTE_WIDTH, route_top));
+    cell.rect(METAL1, Rect::new(ROUTE_X0, route_bottom, ROUTE_X0 + ROUTE_WIDTH, block_top.max(trig_rail.y1)));
 
     // pins
-    cell.port("VSS", PinUse::Ground, METAL1, &[vss_rail]);
+    cell.port("VSS", PinUse::Ground, METAL2, &[vss_rail]);
     cell.port("TRIG", PinUse::Signal, METAL2, &[trig_rail]);
     cell.port("VDD", PinUse::Power, METAL2, &[vdd_rail]);
     if let Some(output) = trigb {
@@ -280,10 +302,11 @@ fn inverter(cell: &mut Cell, kit: &Kit, area: Rect, vdd_rail: Rect, clamp_outer:
     let bridge_x0 = n_ring[0].x0.max(clamp_outer.x0);
     cell.rect(METAL1, Rect::new(bridge_x0, clamp_outer.y1 - crate::cells::RING_WIDTH, bridge_x0 + 2 * crate::cells::RING_WIDTH, n_ring[0].y1));
 
-    // PMOS ring down to the VDD rail
-    let tap = Rect::new(p_ring[0].x0 + crate::cells::RING_WIDTH, p_ring[0].y0, p_ring[0].x0 + 3 * crate::cells::RING_WIDTH, p_ring[0].y1);
-    via1_in(cell, back, tap);
-    cell.rect(METAL2, Rect::new(tap.x0, vdd_rail.y0, tap.x1, tap.y1));
+    // PMOS ring down to the VDD rail on Metal1, under the TRIG rail
+    let tap_x0 = p_ring[0].x0 + crate::cells::RING_WIDTH;
+    let tap_x1 = p_ring[0].x0 + 3 * crate::cells::RING_WIDTH;
+    cell.rect(METAL1, Rect::new(tap_x0, vdd_rail.y0, tap_x1, p_ring[0].y1));
+    via1_in(cell, back, Rect::new(tap_x0, vdd_rail.y0, tap_x1, vdd_rail.y1));
 
     // gates to the TRIG route
     for gate in [n_gate, p_gate] {
@@ -381,7 +404,7 @@ fn capacitor(cell: &mut Cell, kit: &Kit, width: i64, height: i64, trig_rail: Rec
         return Err(format!("the TopVia1 cut {cut} does not fit on the TRIG island {island}"));
     }
     cell.rect(TOPVIA1, cut);
-    let bridge_top = (cut.y1 + rules.topmetal1_cut_enclosure).max(trig_rail.y0 + rules.topmetal1_width).max(top.y0 + rules.topmetal1_width);
+    let bridge_top = (cut.y1 + rules.topmetal1_cut_enclosure).max(trig_rail.y0 + rules.topmetal1_width);
     cell.rect(TOPMETAL1, Rect::new(cut.x0 - rules.topmetal1_cut_enclosure, trig_rail.y0, top.x0 + rules.topmetal1_width, bridge_top));
     Ok(())
 }

@@ -107,7 +107,7 @@ fn the_rail_clamp_is_two_pad_pitches_wide_and_its_rails_abut() {
     let pitch = cells::pad_pitch(&kit()).unwrap();
     assert_eq!(cell.outline, Some(Rect::new(0, 0, 2 * pitch, cells::RAIL_CLAMP_HEIGHT)));
 
-    for (name, metal) in [("VSS", layers::METAL1), ("TRIG", layers::METAL2), ("VDD", layers::METAL2)] {
+    for (name, metal) in [("VSS", layers::METAL2), ("TRIG", layers::METAL2), ("VDD", layers::METAL2)] {
         let pin = cell.pins.iter().find(|p| p.name == name).unwrap_or_else(|| panic!("no {name} pin"));
         assert_eq!(pin.metal, metal, "{name}");
         let spans = merged_along_x(&pin.rects);
@@ -164,4 +164,24 @@ fn every_via1_cut_of_the_rail_clamp_lands_on_metal1_by_the_rule() {
         let ends = (left >= endcap && right >= endcap) || (bottom >= endcap && top >= endcap);
         assert!(ends, "V1.c1 on {cut}: {left} {right} {bottom} {top} nm");
     }
+}
+
+#[test]
+fn the_rail_clamp_pins_do_not_cover_one_another() {
+    let cell = rail_clamp();
+    for first in &cell.pins {
+        for second in cell.pins.iter().filter(|p| p.name != first.name) {
+            for a in &first.rects {
+                for b in &second.rects {
+                    assert!(!a.overlaps(b), "{} {a} overlaps {} {b}", first.name, second.name);
+                }
+            }
+        }
+    }
+
+    // every VSS via lies inside the VSS pin, so a strap on Metal2 meets the sources' rail
+    let vss = &cell.pins.iter().find(|p| p.name == "VSS").unwrap().rects;
+    let under = rects_on(&cell, layers::VIA1).into_iter().filter(|v| vss.iter().any(|r| r.contains(v))).count();
+    println!("{under} Via1 cuts join the VSS rails");
+    assert!(under > 100, "only {under} Via1 cuts join the VSS rails");
 }
