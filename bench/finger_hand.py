@@ -320,6 +320,27 @@ def terminal_geometry(values, given, terminal, where):
     return area, perimeter
 
 
+def mos_junction(kit, device, params, terminal, where):
+    """(area, perimeter) of the terminal on PAD times m, as the kit's subcircuit hands them to the model."""
+    values = mos_values(kit, device, params, where)
+    given = [name for name in AREA_NAMES if name in params]
+    area, perimeter = terminal_geometry(values, given, terminal, where)
+    return area * values["m"], perimeter * values["m"]
+
+
+def mos_values(kit, device, params, where):
+    defaults, defaults_where, _ = kit.mos[device]
+    values = {}
+    for name, text in defaults.items():
+        values[name] = evaluate(text, {}, defaults_where)
+    for name, text in params.items():
+        values[name] = spice_number(text, where)
+    for name in ("w", "l", "ng", "m", "as", "wmin", "z1", "z2"):
+        if name not in values:
+            raise HandError(f"{defaults_where}: {device} has no parameter {name}")
+    return values
+
+
 def mos_cap(kit, device, params, terminal, temp_c, where):
     defaults, defaults_where, card = kit.mos[device]
     values = {}
@@ -502,6 +523,37 @@ def finger_cap(kit, ports, lines, temp_c, path, cell):
     if devices == 0:
         raise HandError(f"{path}: {cell} holds no device on PAD")
     return total, wiring
+
+
+def pad_junctions(netlists, cells, root=None):
+    """{cell: (area, perimeter)} of the MOS terminals on PAD, summed over the cell's devices."""
+    kit = Kit(root if root is not None else os.environ.get("PDK_ROOT"), "tt")
+    found = {}
+    for path in netlists:
+        for name, (ports, lines) in read_cells(path).items():
+            found[name] = (path, lines)
+    sums = {}
+    for cell in cells:
+        if cell not in found:
+            raise HandError(f"no netlist holds {cell}")
+        path, lines = found[cell]
+        area = perimeter = 0.0
+        for number, line in lines:
+            if line[0].lower() == "c":
+                continue
+            device = device_with_nodes(line, f"{path}:{number}")
+            if device is None or device[0] not in MOS_CARDS:
+                continue
+            model, nodes, params = device
+            terminal = pad_terminal(nodes, "pad", f"{path}:{number}")
+            if terminal is not None:
+                part = mos_junction(kit, model, params, terminal, f"{path}:{number}")
+                area += part[0]
+                perimeter += part[1]
+        if not area > 0:
+            raise HandError(f"{path}: {cell} has no MOS junction on PAD")
+        sums[cell] = (area, perimeter)
+    return sums
 
 
 def hand_parts(netlists, process, temp_c, root=None):

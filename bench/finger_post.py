@@ -8,7 +8,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from finger_hand import CELLS, HandError, hand_parts  # noqa: E402
+from finger_hand import CELLS, HandError, hand_parts, pad_junctions  # noqa: E402
+
+SCHEMATICS = Path(__file__).resolve().parents[1] / "cells"
+MULTI_FINGER = ("bc_pad_clamp", "bc_vdd_pad_clamp", "bc_up_diode_x24")
 
 DOWN = ("bc_down_diode_s", "bc_down_diode_l")
 UP = ("bc_up_diode_s", "bc_up_diode_l")
@@ -54,7 +57,7 @@ def capacitance(figures, name):
     return value
 
 
-def results(figures, hand):
+def results(figures, hand, drawn=None, junctions=None):
     lines = []
 
     # take the worst leakage of each kind
@@ -73,6 +76,14 @@ def results(figures, hand):
         lines.append(f"{cell}_wiring_ff = {wiring:.6g}")
         lines.append(f"{cell}_hand_ff = {expected:.6g}")
         lines.append(f"{cell}_cap_ratio = {simulated / expected:.6g}")
+
+    # compare the extracted junctions with those that the schematic's W and ng give
+    # The hand figure above takes its areas from the same extracted netlist that is simulated,
+    # so it cannot see a drain drawn twice as large. These ratios can.
+    for cell, (area, perimeter) in (drawn or {}).items():
+        extracted_area, extracted_perimeter = junctions[cell]
+        lines.append(f"{cell}_drawn_area_ratio = {extracted_area / area:.6g}")
+        lines.append(f"{cell}_drawn_perimeter_ratio = {extracted_perimeter / perimeter:.6g}")
     return lines
 
 
@@ -89,7 +100,9 @@ def main():
 
         figures = read_figures(run_dir / "run.log")
         hand = hand_parts([Path(os.environ["SIGNOFF_NETLIST"])], process, temp_c)
-        lines = results(figures, hand)
+        drawn = pad_junctions([SCHEMATICS / f"{cell}.spice" for cell in MULTI_FINGER], MULTI_FINGER)
+        junctions = pad_junctions([Path(os.environ["SIGNOFF_NETLIST"])], MULTI_FINGER)
+        lines = results(figures, hand, drawn, junctions)
     except (HandError, ValueError) as error:
         print(f"finger_post: {error}", file=sys.stderr)
         return 1

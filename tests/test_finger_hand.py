@@ -462,3 +462,42 @@ def test_garbled_wiring_capacitor_fails(tmp_path):
         "XD1 VSS PAD dantenna w=2u l=2u", "XD1 VSS PAD dantenna w=2u l=2u\nCw0 PAD VSS lots"))
     with pytest.raises(HandError, match="not a number"):
         finger_hand.hand_parts([netlist], "tt", 25.0)
+
+
+# drawn junctions against the schematic's
+
+MULTI = ("bc_pad_clamp", "bc_vdd_pad_clamp", "bc_up_diode_x24")
+
+
+def test_the_schematic_junctions_come_from_w_and_ng():
+    sums = finger_hand.pad_junctions([ROOT / "cells" / f"{cell}.spice" for cell in MULTI], MULTI)
+
+    # 24 fingers of 5 um share 12 drains of z2 = 0.38 um: 5 * 0.19 * 24 and (5 + 0.38) * 24
+    assert sums["bc_up_diode_x24"][0] == pytest.approx(22.8e-12, rel=1e-9)
+    assert sums["bc_up_diode_x24"][1] == pytest.approx(129.12e-6, rel=1e-9)
+
+    # 5 fingers of 10 um: 10 * (0.34 + 2 * 0.38) on the drain
+    assert sums["bc_pad_clamp"][0] == pytest.approx(11e-12, rel=1e-9)
+    print({cell: value for cell, value in sums.items()})
+
+
+def test_a_drain_drawn_twice_as_large_leaves_the_band(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    text = NETLIST.read_text().replace("ad=22.8p pd=129.12u", "ad=45.6p pd=258.24u")
+    netlist.write_text(text)
+    drawn = finger_hand.pad_junctions([ROOT / "cells" / f"{cell}.spice" for cell in MULTI], MULTI)
+    junctions = finger_hand.pad_junctions([netlist], MULTI)
+    lines = lines_to_dict(finger_post.results(good_figures(), good_hand(), drawn, junctions))
+    assert lines["bc_up_diode_x24_drawn_area_ratio"] == pytest.approx(2.0)
+    assert lines["bc_up_diode_x24_drawn_perimeter_ratio"] == pytest.approx(2.0)
+    assert lines["bc_pad_clamp_drawn_area_ratio"] == pytest.approx(1.0)
+
+
+def test_a_cell_without_a_mos_on_pad_or_missing_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bc_pad_clamp PAD TRIG VSS\nXM1 VSS TRIG VSS VSS sg13_lv_nmos w=50u l=0.13u ng=5\n"
+                       ".ends bc_pad_clamp\n")
+    with pytest.raises(HandError, match="no MOS junction on PAD"):
+        finger_hand.pad_junctions([netlist], ["bc_pad_clamp"])
+    with pytest.raises(HandError, match="no netlist holds"):
+        finger_hand.pad_junctions([netlist], ["bc_up_diode_x24"])
