@@ -55,8 +55,10 @@ review, R3 and R8). The dantenna model is fitted for reverse bias only.
 The pad's devices follow the article's capacitance rules as far as one cell can. Metal1 on
 PAD lies only over the contacted drain columns and crosses no junction, each column rises
 straight up through a line of Via1 to a Metal2 strip of its own width, and the strips meet
-in one Metal2 bus outside the ring. In bc_vdd_pad_clamp the outer columns (VDD) rise to a
-bus above the ring and the inner ones (PAD) to a bus below it. The gate bus of every array
+in one Metal2 bus outside the ring. In bc_vdd_pad_clamp the columns alternate from the left
+as VDD, PAD, VDD, PAD, and the VDD columns rise to a bus above the ring while the PAD
+columns drop to a bus below it. The sources of bc_pad_clamp and bc_up_diode_x24 meet the
+ring's top side, so the slice must strap VSS or VDD to that side. The gate bus of every array
 runs 1 um past the Activ on the left, where one Via1 takes TRIG or TRIGB up to a Metal2 pin
 at the cell's left edge, clear of every PAD column. The fingers' gates are now the TRIGB
 port, and the finger bench holds TRIGB at VDD as the inverter does in normal operation.
@@ -91,21 +93,27 @@ shared sources and drains in a ptap ring, and one cap_cmim of 36.5 x 36.5 um fro
 TRIG. The left half also holds the trigger resistor (ten rppd bars of 0.5 x 31.97 um in
 series, in a ptap ring), and the right half the TRIGB inverter (one sg13_lv_nmos and one
 sg13_lv_pmos finger of W 10 um). The two capacitors give the 4.0 pF of the chosen sizing
-(`doc/sizing.rst`) to within 0.2 %. The halves meet at their side edges on three rails
-that run edge to edge: VSS on Metal1 and TRIG along the bottom, and VDD on Metal2 above
-the clamp fingers. TRIGB leaves the right half at its top edge on Metal2.
+(`doc/sizing.rst`) to within 0.2 %. The clamp fingers are drawn with their gate bus at the
+top, so that every source column drops straight into the ring's bottom side, which lies
+on the VSS rails (Metal1 and Metal2, 1.53 um, joined by three rows of Via1). The halves
+meet at their side edges on three rails that run edge to edge: VSS along the bottom, then
+VDD on Metal2 above the fingers, and TRIG on Metal2 above VDD. TRIGB leaves the right half
+at its top edge on Metal2.
 
 | Layer | Use in bc_rail_clamp |
 |---|---|
 | Metal1, Metal2 | devices, rails and the TRIG route at each half's left edge |
-| Metal3, Metal4 | only the via landings beside each MIM, so the macro's VDD and VSS straps can pass |
+| Metal3, Metal4 | only two landings of 1.8 x 1 um beside each MIM, one on VDD and one on TRIG |
 | Metal5 | the MIM's bottom plate (VDD) and the TRIG landing beside it |
 | TopMetal1 | the MIM's top plate (TRIG) |
 | TopMetal2 | free |
 
 The cell is 37.7 um tall, so each MIM with its Metal5 plate fits in the 38 um band of the
 ring's vdd and vss rails. Each plate is reached from its left side through a 2.3 um landing,
-clear of the MIM, because Magic takes the Metal5 under a MIM as the capacitor. The clamp
+clear of the MIM, because Magic takes the Metal5 under a MIM as the capacitor. In the band
+the ring's vdd and vss rails cover Metal3 to TopMetal1, so the macro must open them over
+each MIM and around the TRIG landings, and the VDD landing must sit under the ring's vdd
+rail (step 5). The clamp
 fingers are drawn with minimum contacted pitch and 0.26 um Metal1 and Metal2 columns. The
 models have no snapback or metal current limit, so the benches do not judge that width.
 The current rules for ESD paths belong to the slice model (`rules/esd_current.toml`, step 4
@@ -205,12 +213,28 @@ that the kit's subcircuit computes from W and ng, as the simulation does.
 
 | Row | Cell | Device | Terminal on PAD | Schematic, five corners |
 |---|---|---|---|---|
-| finger_cap_pad_clamp | bc_pad_clamp | sg13_lv_nmos, W 50 um, L 0.13 um, 5 fingers | drain | 0.993 to 0.998 |
-| finger_cap_vdd_pad_clamp | bc_vdd_pad_clamp | sg13_lv_nmos, W 30 um, L 0.13 um, 3 fingers | source | 0.994 to 0.999 |
-| finger_cap_up_x24 | bc_up_diode_x24 | sg13_lv_pmos, W 120 um, L 0.18 um, 24 fingers | shared drains | 0.994 to 0.997 |
+| finger_cap_pad_clamp | bc_pad_clamp | sg13_lv_nmos, W 50 um, L 0.13 um, 5 fingers | drain | 0.998 to 1.001 |
+| finger_cap_vdd_pad_clamp | bc_vdd_pad_clamp | sg13_lv_nmos, W 30 um, L 0.13 um, 3 fingers | source | 0.999 to 1.001 |
+| finger_cap_up_x24 | bc_up_diode_x24 | sg13_lv_pmos, W 120 um, L 0.18 um, 24 fingers | shared drains | 0.999 to 1.001 |
 
-These cells have no layout yet, so the figures are those of
-`signoff sim signoff/buslessclamp.toml finger --schematic` at each corner.
+The figures are those of the extracted cells in `make test`. Because the hand figure takes
+its areas from the same extracted netlist that is simulated, it cannot see a drain drawn
+larger than the schematic means. So the rows finger_drawn_*_area and
+finger_drawn_*_perimeter hold the extracted junction on PAD of each of these cells to the
+area and perimeter that the kit's subcircuit gives the schematic's W and ng, within 1 %.
+All six are exactly 1 in `make test`.
+
+The extracted netlists of `make test` put 11.2 fF of wiring on PAD in bc_pad_clamp, 12.6 fF
+in bc_vdd_pad_clamp and 19.3 fF in bc_up_diode_x24, mostly from the Metal2 strips that run the length of the PAD
+columns beside columns on VSS or VDD. The sizing study counted only the PAD route, so with
+these cells the pad's largest capacitance at ss rises from about 150 fF to about 194 fF,
+0.69 of the kit pad's. The cap bench (step 5) will measure it on the slice.
+
+One modelling difference remains. Magic gives bc_up_diode_x24 as 24 devices of one finger
+with the same total drain as the schematic's one device of 24 fingers, but the PSP model
+does not treat the two alike. At tt and 27 C the hand figure (`bench/finger_hand.py` on
+both netlists) is 66.0 fF of device for the extracted cell and 71.0 fF for the schematic,
+and each agrees with its own simulation within 1 %.
 
 ## Trigger bench
 
