@@ -452,3 +452,67 @@ the decks' nodes, senses, edge measure and the on and off test of the stress
 table sound. The other zaps, the ramps, the signal, edge and capacitance rows,
 the stock variant, v3_ng24_rc, the floorplan's area and the routing of TRIG
 and TRIGB were not part of this review.
+
+Review of the clamp cells
+-------------------------
+
+After the rail clamp, the pad clamps and the 24-finger up diode were drawn, one
+reviewer who had no part in them read their generator code, schematics and
+benches, and ran the spec group on a copy. The table gives each finding with
+the run or line that showed it, and what was done. Rows still open stand in
+``signoff/pending`` under ``plan:review_clamps``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 52
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Outcome
+   * - C1
+     - The rail clamp's sources met VSS only through the ring's 0.5 um
+       Metal1 sides, about 0.75 to 0.9 Ohm for both halves by the kit's sheet
+       value, against a wiring budget of 0.02 to 0.04 Ohm for the clamp, and
+       the VSS pin lay on Metal1 under the TRIG rail.
+     - high
+     - Fixed. The fingers are drawn with the gate bus at the top, so every
+       source column drops into the ring's bottom side on VSS rails of Metal1
+       and Metal2 joined by three rows of Via1, and the VSS pin is on Metal2,
+       clear of every other pin. Test
+       ``the_rail_clamp_pins_do_not_cover_one_another``.
+   * - C2
+     - The MIM plates and the Metal3 to Metal5 landings of the rail clamp lie
+       on the ring's vdd and vss rails once the cell sits in the band.
+     - medium
+     - Open for the macro (step 5), ``plan:review_clamps:band_rails``.
+   * - C3
+     - The drawn pad cells add 43.9 fF of wiring on PAD, which the sizing
+       study did not count, and the documents still gave 0.530 of the kit pad.
+     - medium
+     - Stated in the README and ``doc/sizing.rst`` (about 0.69 with the
+       cells). The binding row still holds. The cap bench of step 5 measures it.
+   * - C4
+     - The finger_cap rows take their junction areas from the extracted
+       netlist, so a drain drawn twice as large passes.
+     - medium
+     - Fixed. Rows finger_drawn_*_area and finger_drawn_*_perimeter hold the
+       extracted junctions on PAD to the schematic's W and ng within 1 %, and
+       a test doubles the drain and sees a ratio of 2.
+   * - C5
+     - signal_dc_check only confirms the replica's current readout, not that
+       the replica matches its clamp.
+     - low
+     - Open, ``plan:review_clamps:replica_tie``.
+   * - C6
+     - Fault short_up_diode_channel changes only the single fingers, not the
+       24-finger up diode that the pad uses.
+     - low
+     - Fixed. Fault short_up_diode_x24_channel draws the 24-finger diode at
+       L 0.13 um and is caught by leak_pad_at_1v32 (1917 nA at ff_hot, 125 C,
+       in the fault run of ``make test``).
+   * - C7
+     - The README gave the wrong column order of bc_vdd_pad_clamp and
+       schematic figures for the drawn cells.
+     - low
+     - Fixed.
