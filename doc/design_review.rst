@@ -172,9 +172,9 @@ peaks at 0.320 A into a short with a 3.2 ns rise.
        stalls a slow ramp at 125 C.
      - Fixed. The ramp bench sums the channel currents of all five clamps on
        TRIG from replicas, with the pads at 0 V and following VDD, and reports
-       the larger. On the extracted cells it gives 96.0 uA at ff_hot with the
+       the larger. On the extracted cells it gives 96.7 uA at ff_hot with the
        pads following VDD (row ramp_to_1v32 in ``make test``, which stands in
-       for the locked row ramp). The margin is 4 uA.
+       for the locked row ramp). The margin is 3.3 uA.
 
 At L 0.18 um the PS zap changes little: PADP peaks at 2.67 V (tt) and 2.75 V
 (ss_cold) against 2.66 V and 2.75 V at 0.13 um, and the ramp sum is unchanged.

@@ -323,14 +323,14 @@ The figures below are the worst over the five corners on the extracted cells.
 |---|---|---|---|
 | leak_vdd_at_1v32 (for leak_vdd) | `leak.vdd_ua`, 25 and 125 C | 10 uA | 8.83 uA (ff_hot, 125 C) |
 | leak_pad_at_1v32 (for leak_pad) | `leak.pad_na`, 25 and 125 C | 1000 nA | 905.6 nA (ff_hot, 125 C, PADP at 0 V) |
-| ramp_to_1v32 (for ramp) | `ramp.clamp_ua` | 100 uA | 96.0 uA (ff_hot, pads following VDD) |
-| edge_unpowered (for edge) | `edge.on_ns` | 2 ns | 1.23 ns (ss) |
+| ramp_to_1v32 (for ramp) | `ramp.clamp_ua` | 100 uA | 96.7 uA (ff_hot, pads following VDD) |
+| edge_unpowered (for edge) | `edge.on_ns` | 2 ns | 1.22 ns (ss) |
 | signal | `signal.clamp_ua` | 100 uA | 0.661 uA (ff_hot, local clamp) |
 | leak_rail_device | `leak.rail_ratio`, the cell's rail current over a lone clamp device, 25 and 125 C | 0.95 to 1.2 | 1.022 to 1.045 |
-| ramp_trig_hand | `ramp.trig_ratio`, the TRIG peak of the 10 us ramp with the pads at 0 V over slope times RC | 0.8 to 1.2 | 1.062 to 1.082 |
+| ramp_trig_hand | `ramp.trig_ratio`, the TRIG peak of the 10 us ramp with the pads at 0 V over slope times RC | 0.8 to 1.2 | 1.065 to 1.086 |
 | signal_dc_check | `signal.dc_ratio`, the larger clamp's peak over the DC current at its voltages | 0.9 to 1.1 | 1.024 to 1.041 |
 
-The ramp row keeps only 4 uA of margin at ff_hot. On the schematic the rail clamp carries
+The ramp row keeps only 3.3 uA of margin at ff_hot. On the schematic the rail clamp carries
 78 uA of it and each local clamp about 8 uA. On the schematic the 1 us ramp of the stretch row ramp_fast draws 92.5 mA at ff_hot with
 the pads following VDD, against 89.9 mA in the sizing study, which lumps the wiring into
 each path.
