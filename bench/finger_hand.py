@@ -342,15 +342,8 @@ def mos_values(kit, device, params, where):
 
 
 def mos_cap(kit, device, params, terminal, temp_c, where):
-    defaults, defaults_where, card = kit.mos[device]
-    values = {}
-    for name, text in defaults.items():
-        values[name] = evaluate(text, {}, defaults_where)
-    for name, text in params.items():
-        values[name] = spice_number(text, where)
-    for name in ("w", "l", "ng", "m", "as", "wmin", "z1", "z2"):
-        if name not in values:
-            raise HandError(f"{defaults_where}: {device} has no parameter {name}")
+    card = kit.mos[device][2]
+    values = mos_values(kit, device, params, where)
     width, length, fingers, count = values["w"], values["l"], values["ng"], values["m"]
     if fingers < 1 or fingers != int(fingers):
         raise HandError(f"{where}: ng={fingers} is not a finger count")
