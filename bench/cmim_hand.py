@@ -8,7 +8,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from finger_hand import (  # noqa: E402
-    MODEL_FOLDER, NUMBER, HandError, device_of, evaluate, logical_lines, read_cells, read_pairs, wiring_cap,
+    MODEL_FOLDER, NUMBER, HandError, device_of, evaluate, logical_lines, read_cells, read_pairs, read_section,
+    wiring_cap,
 )
 
 CELL = "bc_test_cap_cmim"
@@ -35,21 +36,7 @@ def read_core(path):
 
 def read_cap_corner(path, corner):
     """The .param values of one section of cornerCAP.lib."""
-    section = f"cap_{corner}"
-    params = {}
-    inside = False
-    for number, line in logical_lines(path):
-        tokens = line.split()
-        keyword = tokens[0].lower()
-        if keyword == ".lib" and len(tokens) == 2 and tokens[1].lower() == section:
-            inside = True
-        elif inside and keyword == ".endl":
-            return params
-        elif inside and keyword == ".param":
-            where = f"{path}:{number}"
-            for name, value in read_pairs(line[len(tokens[0]):], where, numbers=False).items():
-                params[name] = value_of(value, params, where)
-    raise HandError(f"{path}: no section {section}")
+    return read_section(path, f"cap_{corner}", value_of, numbers=False)
 
 
 class Kit:

@@ -179,8 +179,8 @@ def read_subckt_params(path, name):
     raise HandError(f"{path}: no .params line in subcircuit {name}")
 
 
-def read_corner(path, process):
-    section = f"mos_{process}".lower()
+def read_section(path, section, value, numbers=True):
+    """The .param values of one .LIB section of a corner file, each read by `value`."""
     params = {}
     inside = False
     for number, line in logical_lines(path):
@@ -192,10 +192,13 @@ def read_corner(path, process):
             return params
         elif inside and keyword == ".param":
             where = f"{path}:{number}"
-            pairs = read_pairs(line[len(tokens[0]):], where)
-            for name, value in pairs.items():
-                params[name] = evaluate(value, params, where)
+            for name, text in read_pairs(line[len(tokens[0]):], where, numbers=numbers).items():
+                params[name] = value(text, params, where)
     raise HandError(f"{path}: no section {section}")
+
+
+def read_corner(path, process):
+    return read_section(path, f"mos_{process}".lower(), evaluate)
 
 
 def model_value(model, name, names):
