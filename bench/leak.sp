@@ -1,13 +1,10 @@
 leak bench
 
-* set the leakage bias
-* The bias is a fixed 1.32 V rather than {vdd}, because the leakage rows hold at 1.32 V
-* at every corner.
-.param vleak=1.32
-.csparam pad_high_v={vleak}
+* set the pad's high state to the supply
+.csparam pad_high_v={vdd}
 
 * supply VDD
-vsupply vdd 0 {vleak}
+vsupply vdd 0 {vdd}
 
 * place the rail clamp
 * TRIG and TRIGB are left to the cell.
@@ -33,7 +30,7 @@ xpadn_down padn 0 bc_down_diode_s
 
 * bias a lone replica of the rail clamp device
 * It has a supply of its own, so it is not part of vdd_ua.
-vreplica replica_drain 0 {vleak}
+vreplica replica_drain 0 {vdd}
 xreplica replica_drain 0 0 0 sg13_lv_nmos w=500u l=0.13u ng=50
 
 .control
@@ -53,9 +50,9 @@ let replica_ua = -1e6 * i(vreplica)
 let pad_low_na = 1e9 * i(vpadp)
 print vdd_ua rail_vdd_ua padp_vdd_ua padn_vdd_ua replica_ua pad_low_na
 
-* solve again with PADP at 1.32 V and PADN at 0 V
+* solve again with PADP at VDD and PADN at 0 V
 * Both pad currents are printed as the current that the pad leaks, out of PADP at 0 V and
-* into it at 1.32 V.
+* into it at VDD.
 alter vpadp dc=$&pad_high_v
 op
 let pad_high_na = -1e9 * i(vpadp)

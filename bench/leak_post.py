@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "buslessclamp.limits.toml"
 VDD_FIGURE = "leak.vdd_ua"
 PADS = ("padp", "padn")
-PAD_STATES = {"low": "0 V", "high": "1.32 V"}
+PAD_STATES = {"low": "0 V", "high": "VDD"}
 SUM_TOLERANCE = 1e-3
 
 

@@ -1,17 +1,14 @@
 ramp bench
 
 * set the supply ramp and the pad state
-* The ramp ends at 1.32 V rather than {vdd}, because the ramp rows hold at the maximum
-* operating voltage at every corner. pad_gain is 0 for pads at 0 V and 1 for pads that
-* follow VDD.
-.param vramp=1.32
+* pad_gain is 0 for pads at 0 V and 1 for pads that follow VDD.
 .param ramp_time=10u
 .param pad_gain=0
 .csparam ramp_stop={ramp_time + 2u}
-.csparam ramp_slope={vramp / ramp_time}
+.csparam ramp_slope={vdd / ramp_time}
 
 * ramp VDD
-vsupply vdd 0 pwl(0 0 {ramp_time} {vramp})
+vsupply vdd 0 pwl(0 0 {ramp_time} {vdd})
 
 * place the rail clamp
 vrail vdd rail_vdd 0

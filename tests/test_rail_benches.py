@@ -159,9 +159,8 @@ def test_pad_leaking_the_wrong_way_fails():
         leak_post.results(leak_figures() | {"pad_high_na": "-179"}, 10.0)
 
 
-@pytest.mark.parametrize("name", ["leak_pad", "leak_pad_at_1v32"])
-def test_pad_just_past_the_row_misses_it(name):
-    row = rows()[name]
+def test_pad_just_past_the_row_misses_it():
+    row = rows()["leak_pad"]
     figures = leak_figures() | {"pad_high_na": f"{row['max'] * 1.0001:.9g}"}
     pad_na = lines_to_dict(leak_post.results(figures, 10.0))["pad_na"]
     assert not within(row, pad_na)
@@ -256,11 +255,10 @@ def test_ramp_states_stay_apart():
 
 
 def test_ramp_just_past_the_row_misses_it():
-    row = rows()["ramp_to_1v32"]
+    row = rows()["ramp"]
     figures = ramp_figures() | {"low_clamp_ua": f"{row['max'] * 1.0001:.9g}"}
     clamp_ua = lines_to_dict(ramp_post.results(figures, 160e3, 4e-12))["clamp_ua"]
     assert not within(row, clamp_ua)
-    assert not within(rows()["ramp"], clamp_ua)
 
 
 @pytest.mark.parametrize("run", ["low_", "follow_", "fast_low_", "fast_follow_"])
@@ -440,9 +438,8 @@ def test_cross_check_band_catches_a_factor_of_two(name, typical):
     assert not within(row, typical / 2)
 
 
-@pytest.mark.parametrize("name", ["leak_rail_device", "ramp_trig_hand", "signal_dc_check", "leak_vdd",
-                                  "leak_vdd_at_1v32", "leak_pad", "leak_pad_at_1v32", "ramp", "ramp_to_1v32",
-                                  "edge", "signal"])
+@pytest.mark.parametrize("name", ["leak_rail_device", "ramp_trig_hand", "signal_dc_check", "leak_vdd", "leak_pad",
+                                  "ramp", "edge", "signal"])
 def test_value_just_past_each_bound_fails(name):
     row = rows()[name]
     for bound, step in ((row.get("min"), -1e-6), (row.get("max"), 1e-6)):
