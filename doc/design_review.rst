@@ -4,7 +4,9 @@ Design review record
 The architecture was reviewed once before any design work. This page keeps the
 project's own table of the findings, and for each one the test or run that
 covers it today. Where that test does not exist yet, the row says so and names
-the step of the architecture's order of work that brings it. You can rerun
+the step of the architecture's order of work that brings it. Step numbers are
+those of the fourth version of the architecture, and the figures of ``make test``
+are those of its run on the commit that adopted that version. You can rerun
 every command named here from the root of a clone.
 
 First review
@@ -26,17 +28,21 @@ First review
      - high
      - The fastest supply ramp is 10 us. The 1 us ramp is the stretch row
        ramp_fast. The HBM bench runs until the source has discharged (2 us).
-     - Not built yet. The ramp bench comes with step 2 and the hbm bench with
-       step 5. The locked rows ramp, ramp_fast and hbm_vdd stand in
-       signoff/pending until then.
+     - In part. The ramp bench runs both ramps on the extracted rail clamp
+       and pad devices. Row ramp passes at every corner (96.7 uA at ff_hot in
+       ``make test``), and the stretch row ramp_fast is printed (94.0 mA at
+       ff_hot). The hbm bench that holds VDD through the 2 us discharge is
+       step 6, and hbm_vdd stands in ``signoff/pending`` until then.
    * - R2
      - A local clamp whose gate is coupled from the pad turns on with a 20 ps
        data edge (1.41 mA at W 300 um, C 0.3 pF).
      - high
      - The local clamps' gates sit on TRIG, coupled from VDD. The signal row
        measures channel current with a replica device.
-     - Not built yet. The pad clamp comes with step 2 and the signal bench
-       with step 5 (row signal, pending).
+     - bc_pad_clamp and bc_vdd_pad_clamp take their gates from TRIG. The
+       signal bench measures both clamps' channel currents with replicas on
+       the extracted cells, and row signal passes at every corner (0.661 uA
+       at ff_hot in ``make test``).
    * - R3
      - The pad's devices could not meet the window, 1 uA leakage and the
        capacitance limit at once with a dpantenna up diode.
@@ -48,7 +54,9 @@ First review
        sg13_lv_pmos fingers, and the lvs check of ``make test`` matches each
        against a schematic with gate, source and bulk on VDD. The finger bench
        measures their leakage with PAD at 0 V and VDD at 1.32 V (rows
-       finger_leak_up). The sizing study is step 2.
+       finger_leak_up). The sizing study (``make study-sizing``) ran every row
+       at every corner on schematic netlists, and row leak_pad holds the
+       extracted pad devices to 1 uA (905.6 nA at ff_hot in ``make test``).
    * - R4
      - Five 80 um slices in a row made a 400 um wide macro, 2.5 times the area
        row.
@@ -57,7 +65,7 @@ First review
      - In part. bc_guard_ring is exactly one pad pitch wide, read from the
        kit's sg13g2_io LEF, and the generator test ``guard_ring_slices_abut``
        holds its rails to that width. The area and height rows wait for
-       bc_rx_pair in step 4.
+       bc_rx_pair in step 8.
    * - R5
      - Capacitance at 1 GHz hides most of a diode's capacitance, because the
        reverse-fitted diode model's series resistance puts its corner near
@@ -67,7 +75,7 @@ First review
        and overlap count as device capacitance. The kit pad's iovdd is 3.3 V.
      - In part. The finger bench measures each finger's 0 V capacitance as
        charge over swing and compares it with a hand calculation from the
-       models (rows finger_cap_*). The cap bench on the macro is step 4.
+       models (rows finger_cap_*). The cap bench on the macro is step 8.
    * - R6
      - The planned corners never reached the worst point of the RC rows. One
        sizing passed the ramp row at every planned corner and drew 227 uA at
@@ -75,8 +83,8 @@ First review
      - high
      - Corners ff_hot and ss_cold are added, and every row holds there too.
      - The locked limits hold all five corners, and ``signoff run`` runs every
-       row of the finger bench at each of them. The RC rows themselves come
-       with step 2.
+       row of the finger bench at each of them. The ramp, edge and signal
+       rows run at all five corners on the extracted cells.
    * - R7
      - One Via1 cut drops 3.0 V at 0.33 A, and a C-only extraction shows no
        resistance. A 2 um Metal2 strap passed a one-spacing table and failed
@@ -87,8 +95,8 @@ First review
      - In part. The generator reads every rule value by name from the kit's
        rule file, including the array contact spacing Cnt.b1, the wide-metal
        spacing M1.e and the endcap M1.c1. Its cut placer switches to Cnt.b1
-       for arrays of four by four and larger. The ESD current rules, the slice
-       model and its verifier are step 3.
+       for arrays of four by four and larger. The ESD current rules come with
+       step 4 and 5, and the slice model and its verifier with step 7.
    * - R8
      - A dpantenna up diode was invisible to every bench (a PD zap peaked at
        2.794 V with it and 2.796 V without).
@@ -101,7 +109,7 @@ First review
        had no passing item to turn into a failure.
      - high
      - hbm_vdd must pass on the clean design before the fault is added.
-     - Not built yet (step 5). The fault stands in signoff/pending as
+     - Not built yet (step 6). The fault stands in signoff/pending as
        plan:fault:trigger_cap_tenth.
 
 Second review
@@ -144,9 +152,9 @@ peaks at 0.320 A into a short with a 3.2 ns rise.
        PADP, PADN, VDD and VSS breaks all four.
      - Not built yet. The rule that bc_rx_pair and bc_spacer carry the four
        rails on the kit's layers and heights, and that the slice model
-       reserves them, is part of their pending rows. The change to the
-       macro's ports alters the architecture, so it gets its own design review
-       before step 4.
+       reserves them, is part of their pending rows (step 8). The change to
+       the macro's ports was reviewed with the third version of the
+       architecture (below).
    * - 3
      - Pad leakage is measured only with the pad high, where the gated PMOS
        cannot leak.
@@ -161,7 +169,7 @@ peaks at 0.320 A into a short with a 3.2 ns rise.
        draws the fingers back at 0.13 um, must fail that row. The leak bench
        reports the larger of PAD at 0 V and 1.32 V and takes VDD with both
        pads low. On the extracted pad devices and rail clamp PADP leaks
-       905.6 nA at ff_hot, 125 C, with PAD at 0 V (row leak_pad_at_1v32 in
+       905.6 nA at ff_hot, 125 C, with PAD at 0 V (row leak_pad in
        ``make test``).
    * - 4
      - The ramp bench leaves out the local clamps, which could take the sum
@@ -173,8 +181,8 @@ peaks at 0.320 A into a short with a 3.2 ns rise.
      - Fixed. The ramp bench sums the channel currents of all five clamps on
        TRIG from replicas, with the pads at 0 V and following VDD, and reports
        the larger. On the extracted cells it gives 96.7 uA at ff_hot with the
-       pads following VDD (row ramp_to_1v32 in ``make test``, which stands in
-       for the locked row ramp). The margin is 3.3 uA.
+       pads following VDD (row ramp in ``make test``). The margin is
+       3.3 uA.
 
 At L 0.18 um the PS zap changes little: PADP peaks at 2.67 V (tt) and 2.75 V
 (ss_cold) against 2.66 V and 2.75 V at 0.13 um, and the ramp sum is unchanged.
@@ -209,9 +217,11 @@ with a non-zero exit, because four zaps at 125 C stall (finding 2).
      - Not the change. VDD is already 1.70 V at the peak at ss, and the PMOS
        junction adds about 1.23 V. The longer channel moves current from the
        PMOS channel to its junction, and the PMOS total stays at 287 mA.
-     - Open as plan:review_l018:ps_ss. The sizing study of step 2 must run the
-       PS zap at ss and ff_hot and recover about 90 mV. L 0.18 um is kept,
-       because L 0.13 um fails the pad leakage limit by 45 %.
+     - L 0.18 um is kept, because L 0.13 um fails the pad leakage limit by
+       45 %. The sizing study ran the PS zap at every corner. With the drawn
+       24-finger PMOS it peaks at 2.759 V at ss, a margin that rests on the
+       PSP junction and is not credited (plan:sizing:junction_model). The
+       hbm bench of step 6 judges it on the extracted cells.
    * - 2
      - The stock dantenna stalls the PS, PD and ND zaps at 125 C (ss and
        ff_hot) within the first nanosecond, with the gear method, gmin and
@@ -281,7 +291,7 @@ renewed with it, so the rows hbm_oxide and hbm_off_bv now stand in
        v3 starting point peaks at 2.903 V at ss. The drawn sizing, with 24
        PMOS fingers of 5 um, peaks at 2.759 V in the models, a margin that is
        not credited (review of the sizing, finding 1), so the row stays open.
-       The slice model that must hold the wiring to that floorplan is step 4.
+       The slice model that must hold the wiring to that floorplan is step 7.
    * - V3-2
      - The macro had no PAD port on the core edge, so the receiver could not
        be routed to it, and the route adds capacitance.
@@ -291,14 +301,15 @@ renewed with it, so the rows hbm_oxide and hbm_off_bv now stand in
      - In part. The sizing study puts the receiver gate at the far end of a
        177 um Metal2 route with its resistance and area capacitance, and the
        cap runs include the route. The port itself comes with bc_rx_pair in
-       step 5 (its pending row).
+       step 8 (its pending row).
    * - V3-3
      - The kit pad biased at 3.3 V during a zap peaks at 8.2 V, because the
        bias source takes the zap current.
      - low
      - iovdd is unpowered in the hbm bench, with the decoupling of VDD.
-     - Not built yet. The kit pad is run in the hbm bench of step 6. The sizing
-       study biases the kit pad's iovdd at 3.3 V in its cap runs only.
+     - Not built yet. The kit pad is run in a bench of its own, hbm_kit, in
+       step 6 (plan:bench:hbm_kit). The sizing study biases the kit pad's
+       iovdd at 3.3 V in its cap runs only.
 
 Sizing study
 ------------
@@ -340,8 +351,8 @@ read the edge measure and found it sound.
        drains, which lowers the largest pad capacitance from 0.67 to 0.53 of
        the kit pad's. Its lower PS peak (2.759 V) is not credited (review of
        the sizing, finding 1). Pad leakage with PAD low rises from 890 nA to
-       910 nA at ff_hot. Rows plan:cell:bc_up_diode_trigb and
-       plan:sizing:junction_model in ``signoff/pending``.
+       910 nA at ff_hot. bc_up_diode_x24 draws this device, and
+       plan:sizing:junction_model stands in ``signoff/pending``.
    * - Does the VDD-to-pad clamp answer the ND zap (review of L 0.18 um,
        finding 3)?
      - Yes, in the models. ND against VDD falls from 3.442 V (v2) to 2.768 V
@@ -427,15 +438,19 @@ which came from the first floorplan (before finding 6 was fixed).
        at ss (v3_m24).
      - medium
      - The plan's cells predate the choice.
-     - Part of plan:cell:bc_up_diode_trigb: a multi-finger cell with shared
-       drains, whose extracted netlist must show one device of 24 fingers.
+     - Fixed. bc_up_diode_x24 is one sg13_lv_pmos of 24 fingers with shared
+       drains. Magic extracts it as 24 devices of W 5 um that share the
+       drains, and rows finger_drawn_up_x24_area and
+       finger_drawn_up_x24_perimeter hold its junction on PAD to that of the
+       schematic's one device within 1 %.
    * - 5
      - Pad leakage at ff_hot is 910.2 nA with 5 um fingers against 889.7 nA
        with 10 um fingers.
      - low
      - The narrower finger leaks more, not the shared drain.
-     - Accepted, 9 % under the 1 uA limit. The leak bench on the extracted
-       pad slice of step 5 must hold it.
+     - Accepted, 9 % under the 1 uA limit. Row leak_pad holds it on the
+       extracted pad devices (905.6 nA at ff_hot in ``make test``), and on
+       the extracted macro from step 8.
    * - 6
      - The first floorplan placed 600 TopVia2 cuts where PAD's TopMetal2 has
        room for about 35, and counted no cut at the straps' rail end.
@@ -485,13 +500,13 @@ the run or line that showed it, and what was done. Rows still open stand in
      - The MIM plates and the Metal3 to Metal5 landings of the rail clamp lie
        on the ring's vdd and vss rails once the cell sits in the band.
      - medium
-     - Open for the macro (step 5), ``plan:review_clamps:band_rails``.
+     - Open for the macro (step 8), ``plan:review_clamps:band_rails``.
    * - C3
      - The drawn pad cells add 43.9 fF of wiring on PAD, which the sizing
        study did not count, and the documents still gave 0.530 of the kit pad.
      - medium
      - Stated in the README and ``doc/sizing.rst`` (about 0.69 with the
-       cells). The binding row still holds. The cap bench of step 5 measures it.
+       cells). The binding row still holds. The cap bench of step 8 measures it.
    * - C4
      - The finger_cap rows take their junction areas from the extracted
        netlist, so a drain drawn twice as large passes.
@@ -509,10 +524,94 @@ the run or line that showed it, and what was done. Rows still open stand in
        24-finger up diode that the pad uses.
      - low
      - Fixed. Fault short_up_diode_x24_channel draws the 24-finger diode at
-       L 0.13 um and is caught by leak_pad_at_1v32 (1917 nA at ff_hot, 125 C,
+       L 0.13 um and is caught by leak_pad (1917 nA at ff_hot, 125 C,
        in the fault run of ``make test``).
    * - C7
      - The README gave the wrong column order of bc_vdd_pad_clamp and
        schematic figures for the drawn cells.
      - low
      - Fixed.
+
+Fourth version of the architecture
+----------------------------------
+
+The fourth version adds a second junction model set with its stretch rows, a
+hold stage in the trigger against hbm_off_bv, the ESD current rule with a
+resistance budget for each cell, wire-resistance extraction of the cells on an
+ESD path and benches of their own for the kit pad, the dual diode and the second
+set. It also moves the HBM bench ahead of the slice model. One reviewer who had
+no part in it reviewed it with the requirements, the plan, the locked
+specification and the earlier record alone, and ran ngspice cases on the sizing
+study's netlist of the drawn sizing with the even floorplan's wiring. The
+figures below are the reviewer's, as the architecture's review record gives
+them. This project has not rerun them.
+
+The copies of the locked limits in ``signoff/`` were renewed with this version.
+The leakage and ramp rows now set VDD to 1.32 V at every corner, and the edge
+row states why its deck has no supply. So the leak and ramp decks take their
+supply from ``{vdd}``, sign-off judges leak_vdd, leak_pad, ramp, ramp_fast and
+edge directly, and the project's stand-in rows and their ``tool:`` rows in
+``signoff/pending`` are gone. The figures are those of the stand-ins before
+(leak_vdd 8.83 uA, leak_pad 905.6 nA, ramp 96.7 uA, edge 1.22 ns in
+``make test``), and faults gate_leak_50k and short_up_diode_x24_channel are now
+caught by leak_vdd and leak_pad. The window adds the stretch rows
+hbm_diode_model and hbm_diode_model_kit_pad, and moves hbm_kit_pad and
+hbm_dual_diode to the benches hbm_kit and hbm_dual.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V4-1
+     - In the second model set PS at ss is 4.345 V with the drawn 22.8 um2 of
+       P+/NWell on PAD. Closing PS and ND at ss needs 270 um2 of P+/NWell and
+       110 um2 more N+/PWell, which take the pad to 1.66 to 2.16 times the
+       kit pad's capacitance.
+     - high
+     - hbm_diode_model is a stretch row, printed beside the kit pad in the
+       same set (hbm_diode_model_kit_pad). The second sizing reports how close
+       each candidate comes and what it costs.
+     - Not built yet. Both stretch rows are printed as not measured until the
+       hbm_diode bench exists (``plan:bench:hbm_diode``, step 6). The second
+       sizing is ``plan:study:second_sizing`` (step 4).
+   * - V4-2
+     - One contact and one Via1 column on every diffusion stripe pass the
+       current rule, yet at 22 Ohm a contact and 20 Ohm a via they take ND at
+       ss from 2.768 V to 2.858 V.
+     - high
+     - ``rules/esd_current.toml`` holds a resistance budget for each cell's
+       ports at the wcs values, and finger and cut counts are variables of
+       the second sizing. Benches lump paths at each corner's resistor case.
+     - Not built yet (``plan:rules:esd_current`` and
+       ``plan:study:second_sizing``, steps 4 and 5). The cells are extracted
+       without wire resistance today (``plan:extract:rc``).
+   * - V4-3
+     - A swjuncap-0 copy of the card beside a copied corner file, reached by
+       a relative ``.lib``, gives the kit's junctions back (206.95 mA on the
+       PMOS drain at 1 V forward where the copy gives 0.28 uA).
+     - medium
+     - The second set includes its card by absolute path from the run folder,
+       prints a guard figure that fails the run unless a MOS drain with its
+       channel off carries under 1 uA at 1 V forward, and a test shows that
+       the two sets give different PS peaks.
+     - Not built yet (``plan:bench:hbm_diode``, step 6).
+   * - V4-4
+     - The kit pad's PS zap at tt stalls at 704 ns on the stock dantenna on its
+       clamp's gate, and sign-off voids a whole bench run on any ngspice error.
+     - medium
+     - The kit pad, the dual diode and the second set run in benches of their
+       own, whose rows are stretch rows.
+     - In part. The renewed window judges hbm_kit_pad and hbm_dual_diode on
+       the benches hbm_kit and hbm_dual. Both are printed as not measured
+       until those benches exist (``plan:bench:hbm_kit`` and
+       ``plan:bench:hbm_dual``, step 6).
+
+The reviewer found the weak keeper sound (it never latched, and it gave 0.965
+on hbm_off_bv at ss_cold) and evaluated no three-inverter hold stage, because
+the plan gives no sizes for one. The second sizing chooses between them
+(``plan:cell:hold_stage``).

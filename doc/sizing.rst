@@ -256,7 +256,7 @@ drawn cells put 43.9 fF of wiring on PAD (extracted netlists of ``make test``:
 11.2 fF in bc_pad_clamp, 12.6 fF in bc_vdd_pad_clamp, 19.3 fF in bc_up_diode_x24
 and 0.7 fF in bc_down_diode_s), which takes the largest pad capacitance at ss to
 about 194 fF, 0.69 of the kit pad's. The binding row still holds, and the cap
-bench of step 5 measures it on the slice.
+bench of step 8 measures it on the macro.
 
 Each of the three stands in ``signoff/pending`` with these figures
 (``plan:sizing:off_bv``, ``plan:sizing:ramp_fast`` and

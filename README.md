@@ -113,11 +113,11 @@ ring's vdd and vss rails. Each plate is reached from its left side through a 2.3
 clear of the MIM, because Magic takes the Metal5 under a MIM as the capacitor. In the band
 the ring's vdd and vss rails cover Metal3 to TopMetal1, so the macro must open them over
 each MIM and around the TRIG landings, and the VDD landing must sit under the ring's vdd
-rail (step 5). The clamp
+rail (step 8 of the architecture's order of work). The clamp
 fingers are drawn with minimum contacted pitch and 0.26 um Metal1 and Metal2 columns. The
 models have no snapback or metal current limit, so the benches do not judge that width.
-The current rules for ESD paths belong to the slice model (`rules/esd_current.toml`, step 4
-of the architecture's order of work).
+The current rules and resistance budgets for ESD paths (`rules/esd_current.toml`) come with
+the second sizing (step 4), and the cells are redrawn to them in step 5.
 
 The guard-ring slice runs its Metal1 rails, pSD and NWell to both side edges, so two
 slices placed side by side share rails and wells. Its Activ stops half an Act.b spacing
@@ -169,7 +169,9 @@ You can build one cell with `generator/target/release/bcgen --out build bc_up_di
 
 `signoff/buslessclamp.toml` is the sign-off configuration (kind cells). It includes the
 locked specification, `signoff/buslessclamp.limits.toml` and `signoff/window.toml`,
-which are copies of the project's locked files and are never edited here. The
+which are copies of the project's locked files and are never edited here. When the
+specification changes, you renew them with `rsync -rl --exclude pending ../shared/lock/ .`
+from the root of a clone, and the lock check of `signoff run` compares them. The
 configuration adds the finger bench (`bench/finger.sp`), whose rows stand in for the
 logic check on the four finger cells, the two pad clamps and the 24-finger up diode, the
 trigger bench (`bench/trigger.sp`), which does the same for bc_test_cap_cmim and
@@ -228,7 +230,7 @@ The extracted netlists of `make test` put 11.2 fF of wiring on PAD in bc_pad_cla
 in bc_vdd_pad_clamp and 19.3 fF in bc_up_diode_x24, mostly from the Metal2 strips that run the length of the PAD
 columns beside columns on VSS or VDD. The sizing study counted only the PAD route, so with
 these cells the pad's largest capacitance at ss rises from about 150 fF to about 194 fF,
-0.69 of the kit pad's. The cap bench (step 5) will measure it on the slice.
+0.69 of the kit pad's. The cap bench (step 8) will measure it on the macro.
 
 One modelling difference remains. Magic gives bc_up_diode_x24 as 24 devices of one finger
 with the same total drain as the schematic's one device of 24 fingers, but the PSP model
@@ -270,18 +272,16 @@ TRIG and TRIGB drive both pads. `make test` runs them on the extracted cells, an
 run one alone with `signoff sim signoff/buslessclamp.toml ramp --corner ff_hot`. The decks
 never probe inside a cell, because an extracted netlist renumbers its devices.
 
-Sign-off refuses the locked rows leak_vdd, leak_pad, ramp and edge over several corners,
-because their decks hold VDD at the fixed 1.32 V that the specification names, or leave it
-unpowered in the zap, and the locked rows give no reason for it. Each of them stays open
-in `signoff/pending` with a reason that starts with `tool:`, and a row of the project's own
-judges the same figure against the same bound in its place: leak_vdd_at_1v32,
-leak_pad_at_1v32, ramp_to_1v32 and edge_unpowered. The stretch row ramp_fast is refused the
-same way. The signal deck runs at the corner's supply, so the locked row signal is judged
-as it stands. Fault gate_leak_50k is judged on leak_vdd_at_1v32.
+The locked leakage and ramp rows set VDD to 1.32 V at every corner, so the leak and ramp
+decks take their supply from `{vdd}` and run at 1.32 V wherever those rows are judged. The
+project's rows on the same benches (leak_rail_device and ramp_trig_hand) set the same
+1.32 V, so they share those runs. The signal deck runs at the corner's supply. The edge deck
+has no supply, because the zap charges an unpowered VDD on its decoupling, and the locked
+row edge gives that reason.
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| leak (`bench/leak.sp`) | VDD at a fixed 1.32 V, TRIG and TRIGB left to the cell, solved with both pads at 0 V and again with PADP at 1.32 V | `vdd_ua`, `pad_na`, `pad_low_na`, `pad_high_na`, `pad_high_worse`, `rail_vdd_ua`, `rail_share`, `pad_vdd_ua`, `rail_ratio` |
+| leak (`bench/leak.sp`) | VDD at 1.32 V, TRIG and TRIGB left to the cell, solved with both pads at 0 V and again with PADP at VDD | `vdd_ua`, `pad_na`, `pad_low_na`, `pad_high_na`, `pad_high_worse`, `rail_vdd_ua`, `rail_share`, `pad_vdd_ua`, `rail_ratio` |
 | ramp (`bench/ramp.sp`) | VDD ramps from 0 to 1.32 V in 10 us and in 1 us, each with the pads at 0 V and with the pads following VDD | `clamp_ua`, `clamp_pads_follow`, `fast_clamp_ua`, `fast_clamp_pads_follow`, `trig_ratio` |
 | signal (`bench/signal.sp`) | VDD at the corner's supply, PADP steps from 0.6 to 1.2 V in 20 ps at 1 ns and back at 4 ns, PADN is its complement | `clamp_ua`, `clamp_vdd_pad`, `local_clamp_ua`, `vdd_pad_clamp_ua`, `dc_ratio` |
 | edge (`bench/edge.sp`) | 500 V HBM zap into VDD with 100 pF from VDD to VSS | `on_ns` |
@@ -321,19 +321,20 @@ The figures below are the worst over the five corners on the extracted cells.
 
 | Row | Figure | Bound | Worst in `make test` |
 |---|---|---|---|
-| leak_vdd_at_1v32 (for leak_vdd) | `leak.vdd_ua`, 25 and 125 C | 10 uA | 8.83 uA (ff_hot, 125 C) |
-| leak_pad_at_1v32 (for leak_pad) | `leak.pad_na`, 25 and 125 C | 1000 nA | 905.6 nA (ff_hot, 125 C, PADP at 0 V) |
-| ramp_to_1v32 (for ramp) | `ramp.clamp_ua` | 100 uA | 96.7 uA (ff_hot, pads following VDD) |
-| edge_unpowered (for edge) | `edge.on_ns` | 2 ns | 1.22 ns (ss) |
+| leak_vdd | `leak.vdd_ua`, 25 and 125 C | 10 uA | 8.83 uA (ff_hot, 125 C) |
+| leak_pad | `leak.pad_na`, 25 and 125 C | 1000 nA | 905.6 nA (ff_hot, 125 C, PADP at 0 V) |
+| ramp | `ramp.clamp_ua` | 100 uA | 96.7 uA (ff_hot, pads following VDD) |
+| ramp_fast (stretch) | `ramp.fast_clamp_ua` | 100 uA | 94,040 uA (ff_hot), printed only |
+| edge | `edge.on_ns` | 2 ns | 1.22 ns (ss) |
 | signal | `signal.clamp_ua` | 100 uA | 0.661 uA (ff_hot, local clamp) |
 | leak_rail_device | `leak.rail_ratio`, the cell's rail current over a lone clamp device, 25 and 125 C | 0.95 to 1.2 | 1.022 to 1.045 |
 | ramp_trig_hand | `ramp.trig_ratio`, the TRIG peak of the 10 us ramp with the pads at 0 V over slope times RC | 0.8 to 1.2 | 1.065 to 1.086 |
 | signal_dc_check | `signal.dc_ratio`, the larger clamp's peak over the DC current at its voltages | 0.9 to 1.1 | 1.024 to 1.041 |
 
 The ramp row keeps only 3.3 uA of margin at ff_hot. On the schematic the rail clamp carries
-78 uA of it and each local clamp about 8 uA. On the schematic the 1 us ramp of the stretch row ramp_fast draws 92.5 mA at ff_hot with
-the pads following VDD, against 89.9 mA in the sizing study, which lumps the wiring into
-each path.
+78 uA of it and each local clamp about 8 uA. The 1 us ramp of the stretch row ramp_fast
+draws 94.0 mA at ff_hot on the extracted cells and 92.5 mA on the schematic, against
+89.9 mA in the sizing study, which lumps the wiring into each path.
 
 The hand RC of ramp_trig_hand comes from the kit's rsh_rppd and cap_carea at the corner,
 for the drawn ten rppd bars of 0.5 x 31.97 um and two cap_cmim of
@@ -347,10 +348,12 @@ passing item into a failing one.
 | Fault | Patch | Must fail |
 |---|---|---|
 | short_up_diode_channel | the up-diode fingers back at L 0.13 um, in layout and schematic | row finger_leak_up |
-| gate_leak_50k | a 50 kOhm rppd (three bars of 0.5 x 32.5 um) from TRIG to VDD in bc_rail_clamp, in layout and schematic, after the leaking pre-driver of the three-state leakage paper, section 6 | row leak_vdd_at_1v32, which stands in for leak_vdd |
+| short_up_diode_x24_channel | the 24-finger up diode back at L 0.13 um, in layout and schematic | row leak_pad |
+| gate_leak_50k | a 50 kOhm rppd (three bars of 0.5 x 32.5 um) from TRIG to VDD in bc_rail_clamp, in layout and schematic, after the leaking pre-driver of the three-state leakage paper, section 6 | row leak_vdd |
 
 With gate_leak_50k the divider lifts TRIG and every clamp on it conducts, so VDD draws
-0.27 A at ff (`make test`). The other faults of the architecture (overlapping_fingers, lost_via_stack
+0.27 A at ff, and with short_up_diode_x24_channel PADP leaks 1917 nA at ff_hot and 125 C
+(`make test`). The other faults of the architecture (overlapping_fingers, lost_via_stack
 and trigger_cap_tenth) come with the parts they test, and each has a row in
 `signoff/pending` until then.
 
@@ -375,6 +378,14 @@ each ESD path has left for wiring.
 
 The study exits non-zero, because some zaps with the stock dantenna still stall, and it
 lists them. Its zap figures come from runs without the dantenna.
+
+This is the first sizing. It runs the zaps with the PSP junctions of the kit's MOS cards
+alone, has no hold stage in the trigger, and lumps only the floorplan's wiring. The
+fourth version of the architecture asks for a second sizing (step 4) that runs every
+candidate in both junction model sets, with the trigger's hold stages, the wire
+resistance inside the drawn cells, and junction areas, finger and cut counts as
+variables. Until it exists, the sizes above stand, and `signoff/pending` lists the second
+sizing and every part that follows from it.
 
 ## Studies
 
