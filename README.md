@@ -170,8 +170,8 @@ You can build one cell with `generator/target/release/bcgen --out build bc_up_di
 `signoff/buslessclamp.toml` is the sign-off configuration (kind cells). It includes the
 locked specification, `signoff/buslessclamp.limits.toml` and `signoff/window.toml`,
 which are copies of the project's locked files and are never edited here. When the
-specification changes, you renew them with `rsync -rl --exclude pending ../shared/lock/ .`
-from the root of a clone, and the lock check of `signoff run` compares them. The
+specification changes, you copy the locked files over them as `signoff help project`
+describes, and the lock check of `signoff run` compares them. The
 configuration adds the finger bench (`bench/finger.sp`), whose rows stand in for the
 logic check on the four finger cells, the two pad clamps and the 24-finger up diode, the
 trigger bench (`bench/trigger.sp`), which does the same for bc_test_cap_cmim and
