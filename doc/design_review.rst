@@ -96,7 +96,7 @@ First review
        rule file, including the array contact spacing Cnt.b1, the wide-metal
        spacing M1.e and the endcap M1.c1. Its cut placer switches to Cnt.b1
        for arrays of four by four and larger. The ESD current rules come with
-       step 4 and 5, and the slice model and its verifier with step 7.
+       steps 4 and 5, and the slice model and its verifier with step 7.
    * - R8
      - A dpantenna up diode was invisible to every bench (a PD zap peaked at
        2.794 V with it and 2.796 V without).
