@@ -6,15 +6,17 @@ PYTHON ?= python3
 CARGO ?= cargo
 SIGNOFF ?= signoff
 STAGE := tools/stage
+PYTHON_PACKAGES := build/python
 
 BCGEN := generator/target/release/bcgen
 SOURCES := generator/Cargo.toml generator/Cargo.lock $(wildcard generator/src/*.rs)
 
-.PHONY: all cells lef test test-generator test-benches signoff pending study-review2 study-change-l018 study-sizing clean
+.PHONY: all cells lef python test test-generator test-benches signoff pending study-review2 study-change-l018 study-sizing clean
 
 all: cells
 
 $(BCGEN): $(SOURCES)
+	@command -v $(CARGO) >/dev/null || { echo "make: $(CARGO) is not on PATH; install Rust with cargo" >&2; exit 1; }
 	cd generator && $(CARGO) build --release --locked
 
 # layouts and abstracts
@@ -25,7 +27,16 @@ cells: $(BCGEN)
 lef: cells
 	cp build/lef/*.lef lef/
 
-test: cells
+# pinned test packages, installed once into the build folder
+python: $(PYTHON_PACKAGES)/.installed
+
+$(PYTHON_PACKAGES)/.installed: tests/requirements.txt
+	@$(PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 11))' || { echo "make: $(PYTHON) is older than Python 3.11, which has tomllib" >&2; exit 1; }
+	rm -rf $(PYTHON_PACKAGES)
+	$(PYTHON) -m pip install -q --disable-pip-version-check --no-deps --target $(PYTHON_PACKAGES) -r tests/requirements.txt
+	touch $@
+
+test: cells python
 	@$(STAGE) generator $(MAKE) --no-print-directory test-generator
 	@$(STAGE) benches $(MAKE) --no-print-directory test-benches
 	@$(STAGE) pending $(MAKE) --no-print-directory pending
@@ -34,8 +45,8 @@ test: cells
 test-generator:
 	cd generator && $(CARGO) test --release --locked
 
-test-benches:
-	$(PYTHON) -m pytest -q tests
+test-benches: python
+	PYTHONPATH=$(CURDIR)/$(PYTHON_PACKAGES)$${PYTHONPATH:+:$$PYTHONPATH} $(PYTHON) -m pytest -q tests
 
 pending:
 	@echo "open items in signoff/pending:"

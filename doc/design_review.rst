@@ -50,13 +50,15 @@ First review
      - The pad-to-VDD diode is the drain junction of a gated sg13_lv_pmos.
        The local clamp is sized within the leakage limit. A sizing study runs
        every row at every corner before layout.
-     - In part. bc_up_diode_s and bc_up_diode_l are drawn as gated
-       sg13_lv_pmos fingers, and the lvs check of ``make test`` matches each
-       against a schematic with gate, source and bulk on VDD. The finger bench
-       measures their leakage with PAD at 0 V and VDD at 1.32 V (rows
-       finger_leak_up). The sizing study (``make study-sizing``) ran every row
-       at every corner on schematic netlists, and row leak_pad holds the
-       extracted pad devices to 1 uA (905.6 nA at ff_hot in ``make test``).
+     - In part. bc_up_diode_s, bc_up_diode_l and bc_up_diode_x24 are drawn
+       as gated sg13_lv_pmos fingers, and the lvs check of ``make test``
+       matches each against a schematic with source and bulk on VDD and the
+       gate on TRIGB, which the rail clamp's inverter holds at VDD in normal
+       operation. The finger bench measures their leakage with PAD at 0 V,
+       VDD at 1.32 V and TRIGB on VDD (rows finger_leak_up). The sizing study
+       (``make study-sizing``) ran every row at every corner on schematic
+       netlists, and row leak_pad holds the extracted pad devices to 1 uA
+       (905.6 nA at ff_hot in ``make test``).
    * - R4
      - Five 80 um slices in a row made a 400 um wide macro, 2.5 times the area
        row.
@@ -109,8 +111,10 @@ First review
        had no passing item to turn into a failure.
      - high
      - hbm_vdd must pass on the clean design before the fault is added.
-     - Not built yet (step 6). The fault stands in signoff/pending as
-       plan:fault:trigger_cap_tenth.
+     - Open. bc_rail_clamp and its cap_cmim are drawn and signed off, but
+       row hbm_vdd needs the hbm bench of step 6, and the fault comes with
+       that bench. It stands in ``signoff/pending`` as
+       ``plan:fault:trigger_cap_tenth``.
 
 Second review
 -------------

@@ -5,10 +5,11 @@ The library draws the circuit of the architecture's third version: each pad has
 its local clamp, its VDD-to-pad clamp and its gated PMOS with the gate on TRIGB,
 and the pair shares one GCNMOS rail clamp with its trigger inverter. The sizes
 below were chosen by the sizing study, which you run with ``make study-sizing``.
-It writes ``study/sizing/results.txt``, and every figure on this page is taken
-from the run committed in that file. The study runs schematic netlists with the
-kit's models at the five corners of the specification, with the wiring of a
-stated floorplan lumped into each path.
+It writes ``study/sizing/results.txt``, and the figures on this page are taken
+from the run committed in that file, except the figures of the drawn cells,
+which come from ``make test`` and say so where they are given. The study runs
+schematic netlists with the kit's models at the five corners of the
+specification, with the wiring of a stated floorplan lumped into each path.
 
 Drawn sizes
 -----------
@@ -26,9 +27,10 @@ Drawn sizes
        (162.4 kOhm at tt), RC 0.65 us at tt, 0.52 to 0.80 us over the corners.
        bc_rail_clamp draws the capacitor as two cap_cmim of 36.5 x 36.5 um,
        one in each half, so that each fits in the 38 um band of the ring's vdd
-       and vss rails (4.01 pF at tt), and the resistor as ten straight bars of
-       0.5 x 31.97 um in series (163.7 kOhm at tt, with a head at each end of
-       each bar)
+       and vss rails, and the resistor as ten straight bars of 0.5 x 31.97 um
+       in series, with a head at each end of each bar. At tt the hand figures
+       of the trigger bench in ``make test`` give 2 x 2.004 pF of device
+       (4.01 pF) and 163.7 kOhm for the drawn bars.
    * - Trigger inverter
      - sg13_lv_pmos and sg13_lv_nmos, W 10 um each, L 0.13 um
    * - Local clamp, each pad

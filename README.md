@@ -14,16 +14,29 @@ yet has a row in `signoff/pending`.
 
 ## Set-up and use
 
-You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Rust with cargo,
-Python 3 with pytest, ngspice, Magic, Netgen and KLayout, and `signoff`, the project's
-sign-off command, on your `PATH`. From the root of a clone:
+You need these on your `PATH` before you start:
+
+| Tool | Used for |
+|---|---|
+| Rust with cargo, and its toolchain installed | building the generator `bcgen` |
+| Python 3.11 or later (`python3`, with pip) | bench post scripts, hand calculations, studies and tests (they read TOML with tomllib) |
+| ngspice, Magic, Netgen and KLayout | the benches, extraction, LVS and DRC that sign-off runs |
+| `signoff`, the project's sign-off command | every check of a release |
+
+You also need the IHP SG13G2 kit under `$PDK_ROOT` (the Makefile's default is `/opt/pdk`),
+and network access to crates.io and PyPI the first time you build and test. The first
+`make` fetches the generator's crates at the versions of `generator/Cargo.lock`, and the
+first `make test` installs the pinned Python packages of `tests/requirements.txt` into
+`build/python`. Nothing else is installed. From the root of a clone:
 
     make
     make test
 
 `make` builds every cell's GDS and LEF into `build/`. `make test` runs the project's own
 tests (generator, bench scripts and study runners), prints the open items of `signoff/pending`, and then runs
-`signoff run signoff/buslessclamp.toml` whole. It fails when that fails.
+`signoff run signoff/buslessclamp.toml` whole. It fails when that fails. If you set
+`PYTHON` or `CARGO` on the make command line, those are used instead of `python3` and
+`cargo`.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed is on the pending list, so the run is green in CI but nothing is released.
@@ -48,7 +61,10 @@ ports labelled in the top cell, on Metal1 unless the table says otherwise.
 | bc_rail_clamp | VDD (Metal2) TRIG (Metal2) TRIGB (Metal2) VSS | the GCNMOS rail clamp with its trigger and the TRIGB inverter, in two halves of one pad pitch | 160.00 x 37.70 |
 
 The sizes are those that `make` prints. The up diode is the P+/NWell drain junction of a
-PMOS whose gate, source and well are on VDD, so the PSP model conducts it forward. A
+PMOS whose source and well are on VDD and whose gate is on TRIGB, so the PSP model
+conducts it forward. In normal operation the rail clamp's inverter holds TRIGB at VDD and
+the channel is off, so the finger is a gated diode. In a zap TRIGB falls as TRIG rises,
+and the channel conducts beside the junction. A
 dpantenna is not used, because its model carries almost no forward current (design
 review, R3 and R8). The dantenna model is fitted for reverse bias only.
 
@@ -61,7 +77,7 @@ columns drop to a bus below it. The sources of bc_pad_clamp and bc_up_diode_x24 
 ring's top side, so the slice must strap VSS or VDD to that side. The gate bus of every array
 runs 1 um past the Activ on the left, where one Via1 takes TRIG or TRIGB up to a Metal2 pin
 at the cell's left edge, clear of every PAD column. The fingers' gates are now the TRIGB
-port, and the finger bench holds TRIGB at VDD as the inverter does in normal operation.
+port, and the finger bench holds TRIGB at VDD.
 
 Magic extracts bc_up_diode_x24 as 24 devices of W 5 um, and gives each the half of every
 shared drain that it borders (AD 0.95 pm2, PD 5.38 um), so PAD carries the 22.8 pm2 and
@@ -164,6 +180,9 @@ series resistor one SalBlock, pSD and EXTBlock cover the whole stack, and the ba
 spaced by the larger of Gat.b and M1.e.
 
 You can build one cell with `generator/target/release/bcgen --out build bc_up_diode_s`.
+Run alone, `bcgen` reads the kit from `$PDK_ROOT`, which you must then set yourself (the
+`/opt/pdk` default is the Makefile's), and it takes the kit `ihp-sg13g2` unless you give
+`--kit`. `bcgen --help` prints its usage.
 
 ## Sign-off
 
@@ -213,7 +232,7 @@ from the extracted netlist, and it refuses a device that gives areas without tho
 its terminal on PAD. A schematic gives no areas, and the hand calculation then takes those
 that the kit's subcircuit computes from W and ng, as the simulation does.
 
-| Row | Cell | Device | Terminal on PAD | Schematic, five corners |
+| Row | Cell | Device | Terminal on PAD | Extracted cell, five corners (`make test`) |
 |---|---|---|---|---|
 | finger_cap_pad_clamp | bc_pad_clamp | sg13_lv_nmos, W 50 um, L 0.13 um, 5 fingers | drain | 0.998 to 1.001 |
 | finger_cap_vdd_pad_clamp | bc_vdd_pad_clamp | sg13_lv_nmos, W 30 um, L 0.13 um, 3 fingers | source | 0.999 to 1.001 |
@@ -234,9 +253,13 @@ these cells the pad's largest capacitance at ss rises from about 150 fF to about
 
 One modelling difference remains. Magic gives bc_up_diode_x24 as 24 devices of one finger
 with the same total drain as the schematic's one device of 24 fingers, but the PSP model
-does not treat the two alike. At tt and 27 C the hand figure (`bench/finger_hand.py` on
-both netlists) is 66.0 fF of device for the extracted cell and 71.0 fF for the schematic,
-and each agrees with its own simulation within 1 %.
+does not treat the two alike. At tt and 27 C, `python3 bench/finger_hand.py --process tt
+--temp 27` prints 71.0 fF for the schematic, which has no wiring, and 85.4 fF when you
+give it the extracted netlists of `make test` (`build/signoff/buslessclamp/netlists/*.spice`).
+Of those 85.4 fF, 19.3 fF are the extracted wiring capacitors on PAD and 66.0 fF the
+device, so the 24 one-finger devices carry 5.0 fF less than the one device of 24
+fingers. The extracted figure is the hand figure of row finger_cap_up_x24, which agrees with
+the finger bench's simulation within 1 % at every corner.
 
 ## Trigger bench
 
