@@ -33,7 +33,7 @@ python: $(PYTHON_PACKAGES)/.installed
 $(PYTHON_PACKAGES)/.installed: tests/requirements.txt
 	@$(PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 11))' || { echo "make: $(PYTHON) is older than Python 3.11, which has tomllib" >&2; exit 1; }
 	rm -rf $(PYTHON_PACKAGES)
-	$(PYTHON) -m pip install -q --disable-pip-version-check --no-deps --target $(PYTHON_PACKAGES) -r tests/requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore --no-deps --target $(PYTHON_PACKAGES) -r tests/requirements.txt
 	touch $@
 
 test: cells python
