@@ -7,11 +7,11 @@ use crate::devices::{self, TapKind, Tech};
 use crate::geom::{grid_up, nm, Rect};
 use crate::layers::*;
 use crate::mim::{self, MimRules};
+use crate::pad;
+use crate::parts::{Kit, RING_WIDTH, TRIGGER_BARS, TRIGGER_LENGTH, TRIGGER_WIDTH};
+use crate::rail;
 use crate::rppd::{self, RppdRules};
 use crate::rules::{Rules, RULE_FILE};
-
-/// Width of every guard and tap ring around a finger.
-pub const RING_WIDTH: i64 = 500;
 
 /// Height of each rail strip of the guard-ring slice.
 pub const RAIL_WIDTH: i64 = 1000;
@@ -57,11 +57,6 @@ pub fn mim_size(name: &str) -> Option<(i64, i64)> {
         _ => None,
     }
 }
-
-/// Bars of the trigger resistor: count, width and body length in nm, as the schematic gives them.
-pub const TRIGGER_BARS: usize = 10;
-pub const TRIGGER_WIDTH: i64 = 500;
-pub const TRIGGER_LENGTH: i64 = 31_970;
 
 /// Pad pitch of sg13g2_io: the width of its analog pad cell in the kit's LEF.
 pub fn pad_pitch(kit_folder: &Path) -> Result<i64, String> {
@@ -187,18 +182,18 @@ fn guard_ring(name: &str, tech: &Tech, pitch: i64) -> Cell {
 /// Two halves of the GCNMOS rail clamp, one pad pitch each.
 fn rail_clamp(tech: &Tech, kit_folder: &Path) -> Result<Cell, String> {
     let rules = Rules::from_file(&kit_folder.join(RULE_FILE)).map_err(|e| e.to_string())?;
-    let kit = crate::rail::Kit::new(tech, &rules, pad_pitch(kit_folder)?).map_err(|e| e.to_string())?;
-    crate::rail::pair(&kit, RAIL_CLAMP_HEIGHT)
+    let kit = Kit::new(tech, &rules, pad_pitch(kit_folder)?).map_err(|e| e.to_string())?;
+    rail::pair(&kit, RAIL_CLAMP_HEIGHT)
 }
 
 /// One of the devices that sit on each pad.
 fn pad_device(name: &str, tech: &Tech, kit_folder: &Path) -> Result<Cell, String> {
     let rules = Rules::from_file(&kit_folder.join(RULE_FILE)).map_err(|e| e.to_string())?;
-    let kit = crate::rail::Kit::new(tech, &rules, pad_pitch(kit_folder)?).map_err(|e| e.to_string())?;
+    let kit = Kit::new(tech, &rules, pad_pitch(kit_folder)?).map_err(|e| e.to_string())?;
     match name {
-        "bc_pad_clamp" => crate::pad::pad_clamp(&kit),
-        "bc_vdd_pad_clamp" => crate::pad::vdd_pad_clamp(&kit),
-        _ => crate::pad::up_diode_x24(&kit),
+        "bc_pad_clamp" => pad::pad_clamp(&kit),
+        "bc_vdd_pad_clamp" => pad::vdd_pad_clamp(&kit),
+        _ => pad::up_diode_x24(&kit),
     }
 }
 

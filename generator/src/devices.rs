@@ -1,7 +1,7 @@
 //! Device drawers
 
 use crate::cell::Cell;
-use crate::geom::{grid_down, Rect};
+use crate::geom::{cut_array, grid_down, Rect};
 use crate::layers::*;
 use crate::rules::{RuleError, Rules};
 
@@ -64,7 +64,7 @@ impl Tech {
 
     /// Cuts in a line or array inside `area`, centred, at the array spacing where the array is large.
     pub fn cuts(&self, area: Rect) -> Vec<Rect> {
-        crate::mos::Back::cuts(area, self.cont_size, self.cont_space, self.cont_array_space, self.cont_array_count)
+        cut_array(area, self.cont_size, self.cont_space, self.cont_array_space, self.cont_array_count)
     }
 
     /// Metal1 over a group of cuts, with the endcap enclosure on every side.

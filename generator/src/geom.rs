@@ -206,3 +206,27 @@ impl Placement {
         turned.shifted(self.origin.x, self.origin.y)
     }
 }
+
+/// Square cuts of `size` centred in `area`, at the array spacing where the array is large.
+pub fn cut_array(area: Rect, size: i64, space: i64, array_space: i64, array_count: i64) -> Vec<Rect> {
+    let fit = |length: i64, gap: i64| ((length + gap) / (size + gap)).max(0);
+    let (mut columns, mut rows) = (fit(area.width(), space), fit(area.height(), space));
+    let mut gap = space;
+    if columns >= array_count && rows >= array_count {
+        gap = array_space;
+        columns = fit(area.width(), gap);
+        rows = fit(area.height(), gap);
+    }
+    let used = |count: i64| count * size + (count - 1).max(0) * gap;
+    let x_start = area.x0 + grid_down((area.width() - used(columns)) / 2);
+    let y_start = area.y0 + grid_down((area.height() - used(rows)) / 2);
+    let mut cuts = Vec::new();
+    for row in 0..rows {
+        for column in 0..columns {
+            let x = x_start + column * (size + gap);
+            let y = y_start + row * (size + gap);
+            cuts.push(Rect::new(x, y, x + size, y + size));
+        }
+    }
+    cuts
+}

@@ -10,6 +10,7 @@ pub mod lefio;
 pub mod mim;
 pub mod mos;
 pub mod pad;
+pub mod parts;
 pub mod rail;
 pub mod rppd;
 pub mod rules;

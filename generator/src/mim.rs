@@ -1,7 +1,7 @@
 //! MIM capacitor drawer
 
 use crate::cell::Cell;
-use crate::geom::{Rect, GRID};
+use crate::geom::{cut_array, Rect, GRID};
 use crate::layers::*;
 use crate::rules::{RuleError, Rules};
 
@@ -61,7 +61,7 @@ impl MimRules {
     /// Vmim cuts in a square grid, centred in `mim`.
     pub fn cuts(&self, mim: Rect) -> Vec<Rect> {
         // the Vmim grid keeps TV1.b at every array size
-        crate::mos::Back::cuts(mim.grown(-self.cut_inset()), self.cut_size, self.cut_space, self.cut_space, i64::MAX)
+        cut_array(mim.grown(-self.cut_inset()), self.cut_size, self.cut_space, self.cut_space, i64::MAX)
     }
 
     /// Refuses a size that the kit's rules or this drawer cannot take, naming the rule.

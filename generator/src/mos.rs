@@ -2,7 +2,7 @@
 
 use crate::cell::Cell;
 use crate::devices::Tech;
-use crate::geom::{grid_down, grid_up, Rect};
+use crate::geom::{cut_array, grid_down, grid_up, Rect};
 use crate::layers::*;
 use crate::rules::{RuleError, Rules};
 
@@ -49,30 +49,6 @@ impl Back {
         })
     }
 
-    /// Square cuts of `size` centred in `area`, at the array spacing where the array is large.
-    pub fn cuts(area: Rect, size: i64, space: i64, array_space: i64, array_count: i64) -> Vec<Rect> {
-        let fit = |length: i64, gap: i64| ((length + gap) / (size + gap)).max(0);
-        let (mut columns, mut rows) = (fit(area.width(), space), fit(area.height(), space));
-        let mut gap = space;
-        if columns >= array_count && rows >= array_count {
-            gap = array_space;
-            columns = fit(area.width(), gap);
-            rows = fit(area.height(), gap);
-        }
-        let used = |count: i64| count * size + (count - 1).max(0) * gap;
-        let x_start = area.x0 + grid_down((area.width() - used(columns)) / 2);
-        let y_start = area.y0 + grid_down((area.height() - used(rows)) / 2);
-        let mut cuts = Vec::new();
-        for row in 0..rows {
-            for column in 0..columns {
-                let x = x_start + column * (size + gap);
-                let y = y_start + row * (size + gap);
-                cuts.push(Rect::new(x, y, x + size, y + size));
-            }
-        }
-        cuts
-    }
-
     /// A stack of vias from `bottom` up to `top` (indices into METALS) filling `area` on every level.
     /// Every cut keeps the endcap enclosure on all sides, so the metal may be drawn as `area` itself.
     pub fn stack(&self, cell: &mut Cell, area: Rect, bottom: usize, top: usize) -> usize {
@@ -83,7 +59,7 @@ impl Back {
             } else {
                 (self.via_size, self.via_space, self.via_array_space, self.via_array_count, self.via_endcap)
             };
-            let cuts = Back::cuts(area.grown(-endcap), size, space, array_space, array_count);
+            let cuts = cut_array(area.grown(-endcap), size, space, array_space, array_count);
             count = count.max(cuts.len());
             cell.rects(VIAS[level], &cuts);
         }

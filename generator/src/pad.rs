@@ -4,10 +4,7 @@ use crate::cell::{Cell, PinUse};
 use crate::geom::Rect;
 use crate::layers::*;
 use crate::mos::{Back, Channel, MosArray};
-use crate::rail::{self, Kit};
-
-/// Gate bus carried left of the Activ, where TRIG or TRIGB leaves on Metal2 (nm).
-pub const GATE_TAB: i64 = 1_000;
+use crate::parts::{ringed_mos_with_tab, via1_in, Kit, GATE_TAB};
 
 /// Height of the Metal2 bus that joins a group of columns (nm).
 pub const BUS_HEIGHT: i64 = 1_000;
@@ -30,14 +27,14 @@ fn device(kit: &Kit, name: &str, channel: Channel, size: (usize, i64, i64)) -> R
     let (fingers, width, length) = size;
     let tech = kit.tech;
     let back = &kit.back;
-    let ringed = rail::ringed_mos_with_tab(tech, channel, width, length, fingers, GATE_TAB)?;
+    let ringed = ringed_mos_with_tab(tech, channel, width, length, fingers, GATE_TAB)?;
     let mut cell = ringed.cell;
     cell.name = name.to_string();
 
     // gate out over the ring's left side
     let gate = ringed.array.gate_metal;
     let landing = Rect::new(gate.x0, gate.y0, ringed.array.activ.x0 - back.metal_space, gate.y1);
-    rail::via1_in(&mut cell, back, landing);
+    via1_in(&mut cell, back, landing);
     let left = cell.bbox().map_or(ringed.outer.x0, |frame| frame.x0);
     let gate_pin = Rect::new(left, gate.y0, landing.x1, gate.y1);
     cell.rect(METAL2, gate_pin);
@@ -54,7 +51,7 @@ fn columns_to_bus(cell: &mut Cell, back: &Back, columns: &[Rect], outer: Rect, u
         Rect::new(left, outer.y0 - BUS_HEIGHT, right, outer.y0)
     };
     for column in columns {
-        rail::via1_in(cell, back, *column);
+        via1_in(cell, back, *column);
         let strip = if up {
             Rect::new(column.x0, column.y0, column.x1, bus.y1)
         } else {

@@ -1,14 +1,13 @@
 //! Rail clamp halves
 
 use crate::cell::{Cell, Geometry, PinUse};
-use crate::cells::{TRIGGER_BARS, TRIGGER_LENGTH, TRIGGER_WIDTH};
-use crate::devices::{self, TapKind, Tech};
-use crate::geom::{grid_up, Rect};
+use crate::devices::{self, TapKind};
+use crate::geom::{cut_array, Rect};
 use crate::layers::*;
-use crate::mim::{self, MimRules};
-use crate::mos::{self, Back, Channel, MosArray};
-use crate::rppd::{self, RppdRules};
-use crate::rules::{RuleError, Rules};
+use crate::mim;
+use crate::mos::{Back, Channel};
+use crate::parts::{ringed_mos, ringed_mos_with_tab, via1_in, Kit, RingedMos, GATE_TAB, RING_WIDTH, TRIGGER_BARS, TRIGGER_LENGTH, TRIGGER_WIDTH};
+use crate::rppd;
 
 /// Clamp fingers of each half (nm), as the schematic gives them.
 pub const CLAMP_FINGERS: usize = 25;
@@ -49,65 +48,10 @@ pub enum Half {
     Right,
 }
 
-/// Everything a half needs from the kit.
-pub struct Kit<'a> {
-    pub tech: &'a Tech,
-    pub back: Back,
-    pub mim: MimRules,
-    pub rppd: RppdRules,
-    pub rules: &'a Rules,
-    pub pitch: i64,
-}
-
-impl<'a> Kit<'a> {
-    pub fn new(tech: &'a Tech, rules: &'a Rules, pitch: i64) -> Result<Kit<'a>, RuleError> {
-        Ok(Kit { tech, back: Back::new(rules)?, mim: MimRules::new(rules)?, rppd: RppdRules::new(rules)?, rules, pitch })
-    }
-}
-
 /// Moves every shape of `part` by (dx, dy) into `cell`.
 fn merge(cell: &mut Cell, mut part: Cell, dx: i64, dy: i64) {
     part.translate(dx, dy);
     cell.shapes.extend(part.shapes);
-}
-
-/// A MOS array inside its tap ring, drawn at the origin of its own cell.
-pub struct RingedMos {
-    pub cell: Cell,
-    pub array: MosArray,
-    pub ring: Vec<Rect>,
-    pub outer: Rect,
-}
-
-/// An NMOS array in a ptap ring, or a PMOS array in an ntap ring inside its NWell.
-pub fn ringed_mos(tech: &Tech, channel: Channel, width: i64, length: i64, fingers: usize) -> Result<RingedMos, String> {
-    ringed_mos_with_tab(tech, channel, width, length, fingers, 0)
-}
-
-/// The same with the gate bus carried `tab` beyond the Activ's left edge, inside the ring.
-pub fn ringed_mos_with_tab(tech: &Tech, channel: Channel, width: i64, length: i64, fingers: usize, tab: i64) -> Result<RingedMos, String> {
-    let mut cell = Cell::new("part");
-    let array = mos::mos_array_with_tab(&mut cell, tech, channel, width, length, fingers, tab)?;
-    let ring_width = crate::cells::RING_WIDTH;
-    let (inner, kind) = match channel {
-        Channel::N => {
-            let psd_margin = tech.psd_pwell_enclosure;
-            let gap = grid_up(tech.activ_space.max(psd_margin + tech.psd_nplus_space).max(tech.metal1_wide_space));
-            (array.outline.grown(gap), TapKind::Substrate)
-        }
-        Channel::P => {
-            let gap = grid_up((tech.psd_nwell_enclosure + tech.psd_nplus_nwell_space).max(tech.activ_space).max(tech.metal1_wide_space));
-            (array.outline.grown(gap), TapKind::Well)
-        }
-    };
-    let ring = devices::tap_ring(&mut cell, tech, inner, ring_width, kind);
-    let mut outer = inner.grown(ring_width);
-    if channel == Channel::P {
-        let well = outer.grown(tech.nwell_tie_enclosure);
-        cell.rect(NWELL, well);
-        outer = well;
-    }
-    Ok(RingedMos { cell, array, ring, outer })
 }
 
 /// The same ringed array mirrored about y = 0, which puts its gate bus at the top.
@@ -137,7 +81,7 @@ fn columns_up(cell: &mut Cell, back: &Back, columns: &[Rect]) -> Vec<Rect> {
     let mut strips = Vec::new();
     for column in columns {
         let area = Rect::new(column.x0, column.y0 + back.via1_endcap, column.x1, column.y1 - back.via1_endcap);
-        let cuts = Back::cuts(area, back.via1_size, back.via1_space, back.via1_array_space, back.via1_array_count);
+        let cuts = cut_array(area, back.via1_size, back.via1_space, back.via1_array_space, back.via1_array_count);
         cell.rects(VIA1, &cuts);
         cell.rect(METAL2, *column);
         strips.push(*column);
@@ -156,7 +100,7 @@ pub fn half(kit: &Kit, side: Half, height: i64) -> Result<Cell, String> {
     });
 
     // clamp fingers, turned over so that the sources meet the ring's bottom side on the VSS rails
-    let clamp = flipped(ringed_mos_with_tab(tech, Channel::N, CLAMP_WIDTH, CLAMP_LENGTH, CLAMP_FINGERS, crate::pad::GATE_TAB)?);
+    let clamp = flipped(ringed_mos_with_tab(tech, Channel::N, CLAMP_WIDTH, CLAMP_LENGTH, CLAMP_FINGERS, GATE_TAB)?);
     let dx = ROUTE_X0 + ROUTE_WIDTH + BLOCK_GAP - clamp.outer.x0;
     let dy = VSS_BELOW - clamp.outer.y0;
     let clamp_outer = clamp.outer.shifted(dx, dy);
@@ -246,18 +190,6 @@ fn is_pin(layer: Layer) -> bool {
     layer.purpose == "pin"
 }
 
-/// Via1 cuts filling `area`, which is Metal1 below and Metal2 above.
-pub fn via1_in(cell: &mut Cell, back: &Back, area: Rect) {
-    // keep the endcap along the longer side only, as V1.c and V1.c1 allow
-    let (across, along) = (back.via1_enclosure, back.via1_endcap);
-    let inner = if area.width() < area.height() { area.grown_xy(-across, -along) } else { area.grown_xy(-along, -across) };
-    let cuts = Back::cuts(inner, back.via1_size, back.via1_space, back.via1_array_space, back.via1_array_count);
-    assert!(!cuts.is_empty(), "a Via1 landing of {area} holds no cut");
-    cell.rects(VIA1, &cuts);
-    cell.rect(METAL1, area);
-    cell.rect(METAL2, area);
-}
-
 /// Where the inverter joins the rest of its half.
 struct Inverter {
     /// Metal2 line that joins both gates and reaches the TRIG route.
@@ -300,17 +232,17 @@ fn inverter(cell: &mut Cell, kit: &Kit, area: Rect, vdd_rail: Rect, clamp_outer:
 
     // NMOS ring down to the clamp's ring, under the VDD rail
     let bridge_x0 = n_ring[0].x0.max(clamp_outer.x0);
-    cell.rect(METAL1, Rect::new(bridge_x0, clamp_outer.y1 - crate::cells::RING_WIDTH, bridge_x0 + 2 * crate::cells::RING_WIDTH, n_ring[0].y1));
+    cell.rect(METAL1, Rect::new(bridge_x0, clamp_outer.y1 - RING_WIDTH, bridge_x0 + 2 * RING_WIDTH, n_ring[0].y1));
 
     // PMOS ring down to the VDD rail on Metal1, under the TRIG rail
-    let tap_x0 = p_ring[0].x0 + crate::cells::RING_WIDTH;
-    let tap_x1 = p_ring[0].x0 + 3 * crate::cells::RING_WIDTH;
+    let tap_x0 = p_ring[0].x0 + RING_WIDTH;
+    let tap_x1 = p_ring[0].x0 + 3 * RING_WIDTH;
     cell.rect(METAL1, Rect::new(tap_x0, vdd_rail.y0, tap_x1, p_ring[0].y1));
     via1_in(cell, back, Rect::new(tap_x0, vdd_rail.y0, tap_x1, vdd_rail.y1));
 
     // gates to the TRIG route
     for gate in [n_gate, p_gate] {
-        let cuts = Back::cuts(
+        let cuts = cut_array(
             Rect::new(gate.x0 + back.via1_endcap, gate.y0, gate.x1 - back.via1_endcap, gate.y1),
             back.via1_size,
             back.via1_space,
@@ -342,7 +274,7 @@ fn inverter(cell: &mut Cell, kit: &Kit, area: Rect, vdd_rail: Rect, clamp_outer:
 fn resistor(cell: &mut Cell, kit: &Kit, region: Rect, clamp_outer: Rect) -> Result<Rect, String> {
     let tech = kit.tech;
     let back = &kit.back;
-    let ring_width = crate::cells::RING_WIDTH;
+    let ring_width = RING_WIDTH;
     let mut part = Cell::new("part");
     let series = rppd::rppd_series(&mut part, &kit.rppd, 0, 0, TRIGGER_WIDTH, TRIGGER_LENGTH, TRIGGER_BARS)?;
     let inner = series.outline.grown(kit.rppd.tie_space(tech.psd_pwell_enclosure));

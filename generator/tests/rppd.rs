@@ -7,6 +7,7 @@ use bcgen::cells;
 use bcgen::devices::Tech;
 use bcgen::geom::Rect;
 use bcgen::layers;
+use bcgen::parts;
 use bcgen::rppd::{self, RppdRules};
 use bcgen::rules::Rules;
 
@@ -62,15 +63,15 @@ fn trigger_bars_read_back_from_the_drawn_bodies() {
     let cell = cells::build("bc_test_rppd", &tech, &kit()).unwrap();
     let bodies = rects_on(&cell, layers::POLYRES);
     let salblock = rects_on(&cell, layers::SALBLOCK);
-    assert_eq!(bodies.len(), cells::TRIGGER_BARS, "one PolyRes body for each bar");
+    assert_eq!(bodies.len(), parts::TRIGGER_BARS, "one PolyRes body for each bar");
     assert_eq!(salblock.len(), 1, "one SalBlock over the stack");
 
     // check each bar
     let mut total = 0;
     for (index, body) in bodies.iter().enumerate() {
         println!("bar {index}: {} x {} nm at {body}", body.height(), body.width());
-        assert_eq!(body.height(), cells::TRIGGER_WIDTH, "bar {index} width");
-        assert_eq!(body.width(), cells::TRIGGER_LENGTH, "bar {index} length");
+        assert_eq!(body.height(), parts::TRIGGER_WIDTH, "bar {index} width");
+        assert_eq!(body.width(), parts::TRIGGER_LENGTH, "bar {index} length");
         assert!(salblock[0].contains(body), "bar {index} lies outside the SalBlock");
         assert_eq!((salblock[0].x0, salblock[0].x1), (body.x0, body.x1), "bar {index}: SalBlock must end at the body");
         total += body.width();
@@ -82,10 +83,10 @@ fn trigger_bars_read_back_from_the_drawn_bodies() {
     let schematic = std::fs::read_to_string(PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../cells/bc_test_rppd.spice")).unwrap();
     let wanted = format!(
         "rppd w={}u l={}u",
-        cells::TRIGGER_WIDTH as f64 / 1000.0,
-        cells::TRIGGER_LENGTH as f64 / 1000.0
+        parts::TRIGGER_WIDTH as f64 / 1000.0,
+        parts::TRIGGER_LENGTH as f64 / 1000.0
     );
-    assert_eq!(schematic.matches(&wanted).count(), cells::TRIGGER_BARS, "schematic bars of {wanted}");
+    assert_eq!(schematic.matches(&wanted).count(), parts::TRIGGER_BARS, "schematic bars of {wanted}");
 }
 
 #[test]
