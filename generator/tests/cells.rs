@@ -7,6 +7,9 @@ use bcgen::devices::Tech;
 use bcgen::layers;
 use bcgen::rules::Rules;
 
+mod common;
+use common::Scratch;
+
 fn kit() -> PathBuf {
     PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT")).join("ihp-sg13g2")
 }
@@ -34,10 +37,11 @@ fn the_pad_pitch_comes_from_the_kit_lef() {
 
 #[test]
 fn the_pad_pitch_reader_refuses_a_lef_without_the_pad() {
-    let folder = std::env::temp_dir().join("bcgen_io_lef/libs.ref/sg13g2_io/lef");
+    let kit = Scratch::new("pad_pitch_without_the_pad");
+    let folder = kit.join("libs.ref/sg13g2_io/lef");
     std::fs::create_dir_all(&folder).unwrap();
     std::fs::write(folder.join("sg13g2_io.lef"), "MACRO sg13g2_Filler200\n  SIZE 2 BY 180 ;\nEND sg13g2_Filler200\n").unwrap();
-    let error = cells::pad_pitch(&std::env::temp_dir().join("bcgen_io_lef")).unwrap_err();
+    let error = cells::pad_pitch(kit.path()).unwrap_err();
     assert!(error.contains("no SIZE"), "{error}");
 }
 

@@ -1,7 +1,9 @@
 //! Writer round trips
 
 use std::collections::BTreeMap;
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::time::Duration;
 
 use bcgen::cell::{Cell, Geometry};
 use bcgen::cells;
@@ -11,18 +13,15 @@ use bcgen::layers;
 use bcgen::rules::Rules;
 use bcgen::{gdsio, lefio};
 
+mod common;
+use common::Scratch;
+
 fn kit() -> PathBuf {
     PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT")).join("ihp-sg13g2")
 }
 
 fn tech() -> Tech {
     Tech::new(&Rules::load(kit().parent().unwrap(), "ihp-sg13g2").unwrap()).unwrap()
-}
-
-fn scratch(name: &str) -> PathBuf {
-    let folder = std::env::temp_dir().join("bcgen_roundtrip");
-    std::fs::create_dir_all(&folder).unwrap();
-    folder.join(name)
 }
 
 fn sorted_shapes(cell: &Cell) -> Vec<String> {
@@ -34,10 +33,11 @@ fn sorted_shapes(cell: &Cell) -> Vec<String> {
 #[test]
 fn every_cell_reads_back_as_written() {
     let tech = tech();
+    let folder = Scratch::new("every_cell_reads_back");
     for name in cells::NAMES {
         println!("round trip {name}");
         let cell = cells::build(name, &tech, &kit()).unwrap();
-        let path = scratch(&format!("{name}.gds"));
+        let path = folder.join(format!("{name}.gds"));
         let library = BTreeMap::from([(name.to_string(), cell.clone())]);
         gdsio::write(name, &library, &path).unwrap();
         let back = gdsio::read(&path).unwrap();
@@ -56,7 +56,8 @@ fn polygons_and_instances_survive_the_round_trip() {
     let mut top = Cell::new("top");
     top.place("leaf", Placement { origin: Point::new(1000, 500), mirror_x: true, quarter_turns: 1 });
     let library = BTreeMap::from([("leaf".to_string(), leaf), ("top".to_string(), top.clone())]);
-    let path = scratch("hierarchy.gds");
+    let folder = Scratch::new("polygons_and_instances");
+    let path = folder.join("hierarchy.gds");
     gdsio::write("top", &library, &path).unwrap();
     let back = gdsio::read(&path).unwrap();
     assert_eq!(back["top"].instances, top.instances);
@@ -64,15 +65,39 @@ fn polygons_and_instances_survive_the_round_trip() {
     assert!(back["leaf"].shapes.iter().any(|s| s.geometry == Geometry::Rect(Rect::new(0, 0, 100, 100))));
 }
 
+/// Runs the built bcgen for every cell into `out`, as make does.
+fn build_all(out: &Path) {
+    let run = Command::new(env!("CARGO_BIN_EXE_bcgen")).args(["--out", out.to_str().unwrap(), "all"]).output().expect("bcgen runs");
+    assert!(run.status.success(), "bcgen into {}: {}", out.display(), String::from_utf8_lossy(&run.stderr));
+}
+
+fn listing(folder: &Path) -> Vec<String> {
+    let mut names: Vec<String> = std::fs::read_dir(folder).unwrap().map(|e| e.unwrap().file_name().to_string_lossy().into_owned()).collect();
+    names.sort();
+    names
+}
+
 #[test]
 fn gds_output_is_the_same_on_every_build() {
-    let tech = tech();
-    let cell = cells::build("bc_up_diode_s", &tech, &kit()).unwrap();
-    let library = BTreeMap::from([("bc_up_diode_s".to_string(), cell)]);
-    let (first, second) = (scratch("repeat_a.gds"), scratch("repeat_b.gds"));
-    gdsio::write("bc_up_diode_s", &library, &first).unwrap();
-    gdsio::write("bc_up_diode_s", &library, &second).unwrap();
-    assert_eq!(std::fs::read(first).unwrap(), std::fs::read(second).unwrap());
+    let scratch = Scratch::new("same_on_every_build");
+    let (first, second) = (scratch.join("first"), scratch.join("second"));
+    build_all(&first);
+
+    // Wait past a whole second, so that a date taken from the clock would differ between the builds.
+    std::thread::sleep(Duration::from_millis(1100));
+    build_all(&second);
+
+    // compare every file of both builds
+    for kind in ["gds", "lef"] {
+        let names = listing(&first.join(kind));
+        assert_eq!(names.len(), cells::NAMES.len(), "{kind} files of the first build");
+        assert_eq!(listing(&second.join(kind)), names, "{kind} files of the second build");
+        for name in names {
+            let (a, b) = (std::fs::read(first.join(kind).join(&name)).unwrap(), std::fs::read(second.join(kind).join(&name)).unwrap());
+            println!("{kind}/{name}: {} and {} bytes", a.len(), b.len());
+            assert!(a == b, "{kind}/{name} differs between two builds");
+        }
+    }
 }
 
 #[test]
@@ -80,15 +105,17 @@ fn a_missing_cell_is_refused() {
     let mut top = Cell::new("top");
     top.place("nowhere", Placement::at(0, 0));
     let library = BTreeMap::from([("top".to_string(), top)]);
-    assert!(gdsio::write("top", &library, &scratch("missing.gds")).is_err());
+    let folder = Scratch::new("missing_cell");
+    assert!(gdsio::write("top", &library, &folder.join("missing.gds")).is_err());
 }
 
 #[test]
 fn lef_reads_back_with_its_pins_and_size() {
     let tech = tech();
+    let folder = Scratch::new("lef_reads_back");
     for name in cells::NAMES {
         let cell = cells::build(name, &tech, &kit()).unwrap();
-        let path = scratch(&format!("{name}.lef"));
+        let path = folder.join(format!("{name}.lef"));
         lefio::write(&cell, &path).unwrap();
         let lib = lefio::read(&path).unwrap();
         let block = &lib.macros[0];

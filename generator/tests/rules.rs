@@ -4,6 +4,9 @@ use std::path::{Path, PathBuf};
 
 use bcgen::rules::{RuleError, Rules};
 
+mod common;
+use common::Scratch;
+
 fn cases() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("../tests/cases/rules")
 }
@@ -62,8 +65,9 @@ fn refuses_a_value_that_is_no_number() {
 
 #[test]
 fn the_command_fails_on_an_unknown_kit() {
+    let out = Scratch::new("command_unknown_kit");
     let status = std::process::Command::new(env!("CARGO_BIN_EXE_bcgen"))
-        .args(["--kit", "nokit", "--out", std::env::temp_dir().join("bcgen_nokit").to_str().unwrap(), "all"])
+        .args(["--kit", "nokit", "--out", out.path().to_str().unwrap(), "all"])
         .output()
         .expect("bcgen runs");
     assert!(!status.status.success());
@@ -72,11 +76,12 @@ fn the_command_fails_on_an_unknown_kit() {
 
 #[test]
 fn the_command_fails_on_a_missing_rule_file() {
-    let empty_root = std::env::temp_dir().join("bcgen_empty_root");
+    let scratch = Scratch::new("command_missing_rule_file");
+    let empty_root = scratch.join("root");
     std::fs::create_dir_all(empty_root.join("ihp-sg13g2")).unwrap();
     let status = std::process::Command::new(env!("CARGO_BIN_EXE_bcgen"))
         .env("PDK_ROOT", &empty_root)
-        .args(["--out", std::env::temp_dir().join("bcgen_norules").to_str().unwrap(), "all"])
+        .args(["--out", scratch.join("out").to_str().unwrap(), "all"])
         .output()
         .expect("bcgen runs");
     assert!(!status.status.success());

@@ -1,0 +1,37 @@
+//! Shared test helpers
+
+use std::path::{Path, PathBuf};
+
+/// A folder of one test's own below the target's scratch space, removed again when the test passes.
+pub struct Scratch(PathBuf);
+
+impl Scratch {
+    /// Makes an empty folder named after the test and the process, so that parallel tests, runs and
+    /// checkouts never share one.
+    pub fn new(test: &str) -> Scratch {
+        let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(format!("{test}_{}", std::process::id()));
+        if folder.exists() {
+            std::fs::remove_dir_all(&folder).unwrap();
+        }
+        std::fs::create_dir_all(&folder).unwrap();
+        Scratch(folder)
+    }
+
+    #[allow(dead_code)]
+    pub fn path(&self) -> &Path {
+        &self.0
+    }
+
+    pub fn join(&self, name: impl AsRef<Path>) -> PathBuf {
+        self.0.join(name)
+    }
+}
+
+impl Drop for Scratch {
+    // keep a failed test's files for a look
+    fn drop(&mut self) {
+        if !std::thread::panicking() {
+            let _ = std::fs::remove_dir_all(&self.0);
+        }
+    }
+}
