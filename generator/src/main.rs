@@ -33,6 +33,12 @@ fn run() -> Result<(), String> {
         return Err(USAGE.to_string());
     }
 
+    // Refuse an unknown name before anything is written, so that a typo leaves no partial build.
+    let unknown: Vec<&str> = wanted.iter().map(String::as_str).filter(|name| !cells::NAMES.contains(name)).collect();
+    if !unknown.is_empty() {
+        return Err(format!("no cell is called {}\ncells: {}", unknown.join(", "), cells::NAMES.join(" ")));
+    }
+
     // rules
     let root = std::env::var_os("PDK_ROOT").map(PathBuf::from).ok_or("PDK_ROOT is not set")?;
     let rules = Rules::load(&root, &kit).map_err(|e| e.to_string())?;
@@ -40,10 +46,16 @@ fn run() -> Result<(), String> {
     let kit_folder = root.join(&kit);
 
     // cells
-    std::fs::create_dir_all(out.join("gds")).map_err(|e| e.to_string())?;
-    std::fs::create_dir_all(out.join("lef")).map_err(|e| e.to_string())?;
+    let mut built = Vec::new();
     for name in &wanted {
-        let cell = cells::build(name, &tech, &kit_folder)?;
+        built.push(cells::build(name, &tech, &kit_folder)?);
+    }
+
+    // files
+    for folder in [out.join("gds"), out.join("lef")] {
+        std::fs::create_dir_all(&folder).map_err(|e| format!("cannot create {}: {e}", folder.display()))?;
+    }
+    for (name, cell) in wanted.iter().zip(built) {
         let frame = cell.outline.or_else(|| cell.bbox()).unwrap_or_default();
         let gds = out.join("gds").join(format!("{name}.gds"));
         let lef = out.join("lef").join(format!("{name}.lef"));
