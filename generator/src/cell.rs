@@ -137,6 +137,28 @@ impl Cell {
         self.outline = self.outline.map(|o| o.shifted(dx, dy));
     }
 
+    /// Mirrors every shape, label, pin, instance and the outline about y = 0.
+    pub fn mirror_x(&mut self) {
+        for shape in &mut self.shapes {
+            shape.geometry = match &shape.geometry {
+                Geometry::Rect(r) => Geometry::Rect(r.mirrored_x()),
+                Geometry::Polygon(p) => Geometry::Polygon(p.mirrored_x()),
+            };
+        }
+        for label in &mut self.labels {
+            label.at = label.at.mirrored_x();
+        }
+        for instance in &mut self.instances {
+            instance.placement = instance.placement.mirrored_x();
+        }
+        for pin in &mut self.pins {
+            for r in &mut pin.rects {
+                *r = r.mirrored_x();
+            }
+        }
+        self.outline = self.outline.map(|o| o.mirrored_x());
+    }
+
     /// Moves the cell so that its outline (or bounding box) starts at the origin.
     pub fn to_origin(&mut self) {
         if let Some(frame) = self.outline.or_else(|| self.bbox()) {

@@ -38,6 +38,11 @@ impl Point {
     pub fn shifted(self, dx: i64, dy: i64) -> Self {
         Point::new(self.x + dx, self.y + dy)
     }
+
+    /// The point mirrored about y = 0.
+    pub fn mirrored_x(self) -> Self {
+        Point::new(self.x, -self.y)
+    }
 }
 
 /// Axis-aligned rectangle, lower-left inclusive corner first.
@@ -117,6 +122,11 @@ impl Rect {
         ]
     }
 
+    /// The rectangle mirrored about y = 0.
+    pub fn mirrored_x(&self) -> Rect {
+        Rect::new(self.x0, -self.y1, self.x1, -self.y0)
+    }
+
     pub fn transformed(&self, placement: &Placement) -> Rect {
         let a = placement.apply(Point::new(self.x0, self.y0));
         let b = placement.apply(Point::new(self.x1, self.y1));
@@ -179,6 +189,11 @@ impl Polygon {
     pub fn transformed(&self, placement: &Placement) -> Polygon {
         Polygon::new(self.points.iter().map(|&p| placement.apply(p)).collect())
     }
+
+    /// The polygon mirrored about y = 0, its vertices reversed so that it keeps its winding.
+    pub fn mirrored_x(&self) -> Polygon {
+        Polygon::new(self.points.iter().rev().map(|p| p.mirrored_x()).collect())
+    }
 }
 
 /// Orientation and offset of a placed instance, as in GDS (mirror about x, then rotate, then move).
@@ -193,6 +208,11 @@ pub struct Placement {
 impl Placement {
     pub fn at(x: i64, y: i64) -> Self {
         Placement { origin: Point::new(x, y), mirror_x: false, quarter_turns: 0 }
+    }
+
+    /// The placement that puts a cell where this one puts it, mirrored about y = 0.
+    pub fn mirrored_x(&self) -> Placement {
+        Placement { origin: self.origin.mirrored_x(), mirror_x: !self.mirror_x, quarter_turns: (4 - self.quarter_turns % 4) % 4 }
     }
 
     pub fn apply(&self, point: Point) -> Point {

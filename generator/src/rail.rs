@@ -1,6 +1,6 @@
 //! Rail clamp halves
 
-use crate::cell::{Cell, Geometry, PinUse};
+use crate::cell::{Cell, PinUse};
 use crate::devices::{self, TapKind};
 use crate::geom::{cut_array, Rect};
 use crate::layers::*;
@@ -55,13 +55,9 @@ fn merge(cell: &mut Cell, mut part: Cell, dx: i64, dy: i64) {
 }
 
 /// The same ringed array mirrored about y = 0, which puts its gate bus at the top.
-fn flipped(mut part: RingedMos) -> RingedMos {
-    let mirror = |r: &Rect| Rect::new(r.x0, -r.y1, r.x1, -r.y0);
-    for shape in &mut part.cell.shapes {
-        if let Geometry::Rect(r) = &shape.geometry {
-            shape.geometry = Geometry::Rect(mirror(r));
-        }
-    }
+pub fn flipped(mut part: RingedMos) -> RingedMos {
+    let mirror = |r: &Rect| r.mirrored_x();
+    part.cell.mirror_x();
     let array = &mut part.array;
     array.activ = mirror(&array.activ);
     array.gate_metal = mirror(&array.gate_metal);

@@ -63,3 +63,35 @@ fn polygons_know_their_area_and_box() {
     assert_eq!(ell.bbox(), Rect::new(0, 0, 20, 20));
     assert!(!Polygon::new(vec![Point::new(0, 0), Point::new(10, 10), Point::new(0, 10)]).is_manhattan());
 }
+
+#[test]
+fn mirrored_placements_put_every_point_where_a_mirror_does() {
+    let points = [Point::new(3, 1), Point::new(-7, 5), Point::new(0, -4)];
+    for mirror_x in [false, true] {
+        for quarter_turns in 0..4 {
+            let placement = Placement { origin: Point::new(100, 40), mirror_x, quarter_turns };
+            let mirrored = placement.mirrored_x();
+            println!("{placement:?} mirrored is {mirrored:?}");
+            for point in points {
+                assert_eq!(mirrored.apply(point), placement.apply(point).mirrored_x(), "{placement:?} on {point:?}");
+            }
+        }
+    }
+}
+
+#[test]
+fn mirrored_shapes_keep_their_size_and_winding() {
+    let ell = Polygon::new(vec![
+        Point::new(0, 10),
+        Point::new(20, 10),
+        Point::new(20, 20),
+        Point::new(10, 20),
+        Point::new(10, 30),
+        Point::new(0, 30),
+    ]);
+    let mirrored = ell.mirrored_x();
+    assert_eq!(mirrored.bbox(), Rect::new(0, -30, 20, -10));
+    assert_eq!(mirrored.doubled_area(), ell.doubled_area());
+    assert!(mirrored.points.contains(&Point::new(10, -20)));
+    assert_eq!(Rect::new(0, 10, 20, 30).mirrored_x(), Rect::new(0, -30, 20, -10));
+}

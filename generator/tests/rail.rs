@@ -2,12 +2,13 @@
 
 use std::path::PathBuf;
 
-use bcgen::cell::Cell;
+use bcgen::cell::{Cell, Geometry, PinUse};
 use bcgen::cells;
 use bcgen::devices::Tech;
-use bcgen::geom::{nm, Rect};
+use bcgen::geom::{nm, Placement, Point, Polygon, Rect};
 use bcgen::layers;
 use bcgen::mos::{self, Channel};
+use bcgen::parts;
 use bcgen::rail;
 use bcgen::rules::Rules;
 
@@ -184,4 +185,48 @@ fn the_rail_clamp_pins_do_not_cover_one_another() {
     let under = rects_on(&cell, layers::VIA1).into_iter().filter(|v| vss.iter().any(|r| r.contains(v))).count();
     println!("{under} Via1 cuts join the VSS rails");
     assert!(under > 100, "only {under} Via1 cuts join the VSS rails");
+}
+
+#[test]
+fn flipping_a_ringed_array_mirrors_polygons_labels_pins_and_instances_too() {
+    let tech = Tech::new(&rules()).unwrap();
+    let mut part = parts::ringed_mos(&tech, Channel::N, nm(10.0), nm(0.13), 2).unwrap();
+
+    // add one of each kind beside the rectangles
+    let ell = Polygon::new(vec![
+        Point::new(0, 1000),
+        Point::new(2000, 1000),
+        Point::new(2000, 1500),
+        Point::new(500, 1500),
+        Point::new(500, 3000),
+        Point::new(0, 3000),
+    ]);
+    part.cell.polygon(layers::METAL2, ell.clone());
+    part.cell.port("PROBE", PinUse::Signal, layers::METAL2, &[Rect::new(0, 1000, 500, 3000)]);
+    part.cell.place("leaf", Placement { origin: Point::new(300, 700), mirror_x: false, quarter_turns: 1 });
+    let before = part.cell.clone();
+    let (outer, gate) = (part.outer, part.array.gate_metal);
+    let flipped = rail::flipped(part);
+    let after = &flipped.cell;
+
+    // compare each shape, label, pin and instance with its mirror
+    assert_eq!(after.shapes.len(), before.shapes.len());
+    for (old, new) in before.shapes.iter().zip(&after.shapes) {
+        let wanted = match &old.geometry {
+            Geometry::Rect(r) => Geometry::Rect(r.mirrored_x()),
+            Geometry::Polygon(p) => Geometry::Polygon(p.mirrored_x()),
+        };
+        assert_eq!(new.geometry, wanted, "{} shape {:?} was not mirrored", old.layer, old.geometry);
+    }
+    let polygon = after.shapes.iter().find_map(|s| match &s.geometry {
+        Geometry::Polygon(p) => Some(p.clone()),
+        Geometry::Rect(_) => None,
+    });
+    println!("polygon after the flip: {polygon:?}");
+    assert_eq!(polygon.map(|p| p.bbox()), Some(Rect::new(0, -3000, 2000, -1000)));
+    assert_eq!(after.labels[0].at, Point::new(250, -2000));
+    assert_eq!(after.pins[0].rects, vec![Rect::new(0, -3000, 500, -1000)]);
+    let leaf = Point::new(40, 10);
+    assert_eq!(after.instances[0].placement.apply(leaf), before.instances[0].placement.apply(leaf).mirrored_x());
+    assert_eq!((flipped.outer, flipped.array.gate_metal), (outer.mirrored_x(), gate.mirrored_x()));
 }
