@@ -1,9 +1,11 @@
 //! Cells, shapes, labels and instances
 
+use std::collections::HashSet;
+
 use crate::geom::{Placement, Point, Polygon, Rect};
 use crate::layers::{self, Layer};
 
-#[derive(Clone, Debug, PartialEq, Eq)]
+#[derive(Clone, Debug, PartialEq, Eq, Hash)]
 pub enum Geometry {
     Rect(Rect),
     Polygon(Polygon),
@@ -18,7 +20,7 @@ impl Geometry {
     }
 }
 
-#[derive(Clone, Debug, PartialEq, Eq)]
+#[derive(Clone, Debug, PartialEq, Eq, Hash)]
 pub struct Shape {
     pub layer: Layer,
     pub geometry: Geometry,
@@ -104,6 +106,12 @@ impl Cell {
             Some(pin) => pin.rects.extend_from_slice(rects),
             None => self.pins.push(Pin { name: name.into(), usage, metal, rects: rects.to_vec() }),
         }
+    }
+
+    /// Drops every shape that repeats an earlier one on the same layer, keeping the order of the rest.
+    pub fn drop_duplicates(&mut self) {
+        let mut seen = HashSet::new();
+        self.shapes.retain(|shape| seen.insert(shape.clone()));
     }
 
     pub fn shapes_on(&self, layer: Layer) -> impl Iterator<Item = &Shape> {

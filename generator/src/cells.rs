@@ -92,6 +92,9 @@ pub fn build(name: &str, tech: &Tech, kit_folder: &Path) -> Result<Cell, String>
         }
         other => return Err(format!("no cell is called {other}")),
     };
+
+    // Drop repeated shapes, because a Via1 landing or a strip can redraw metal that a device drawer placed already.
+    cell.drop_duplicates();
     cell.to_origin();
     let off = cell.off_grid();
     if !off.is_empty() {

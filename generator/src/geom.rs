@@ -109,6 +109,21 @@ impl Rect {
         (dx * dx + dy * dy).sqrt()
     }
 
+    /// The parts of this rectangle outside `hole`: up to four rectangles, none when the hole covers it.
+    pub fn without(&self, hole: &Rect) -> Vec<Rect> {
+        if !self.overlaps(hole) {
+            return vec![*self];
+        }
+        let (low, high) = (self.y0.max(hole.y0), self.y1.min(hole.y1));
+        let pieces = [
+            Rect::new(self.x0, self.y0, self.x1, low),
+            Rect::new(self.x0, high, self.x1, self.y1),
+            Rect::new(self.x0, low, self.x0.max(hole.x0), high),
+            Rect::new(self.x1.min(hole.x1), low, self.x1, high),
+        ];
+        pieces.into_iter().filter(|piece| piece.area() > 0).collect()
+    }
+
     pub fn on_grid(&self) -> bool {
         [self.x0, self.y0, self.x1, self.y1].iter().all(|&v| on_grid(v))
     }
@@ -148,7 +163,7 @@ impl fmt::Display for Rect {
 }
 
 /// Simple polygon without holes, vertices in order.
-#[derive(Clone, Debug, PartialEq, Eq)]
+#[derive(Clone, Debug, PartialEq, Eq, Hash)]
 pub struct Polygon {
     pub points: Vec<Point>,
 }

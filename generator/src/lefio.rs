@@ -8,7 +8,7 @@ use lef21::{
 };
 use rust_decimal::Decimal;
 
-use crate::cell::{Cell, Geometry, PinUse};
+use crate::cell::{Cell, PinUse};
 use crate::geom::Rect;
 use crate::layers;
 
@@ -60,18 +60,27 @@ pub fn abstract_of(cell: &Cell) -> Result<LefMacro, String> {
     }
 
     // obstructions
+    // Leave every pin's own area open. Metal that overlaps a pin is joined to it, so it is the pin's own net.
     for &metal in layers::METALS {
         let covered: Vec<Rect> = cell.pins.iter().filter(|p| p.metal == metal).flat_map(|p| p.rects.clone()).collect();
-        let mut blocked = Vec::new();
+        let mut blocked: Vec<Rect> = Vec::new();
         for shape in cell.shapes_on(metal) {
-            let bbox = shape.geometry.bbox();
-            let is_pin = matches!(shape.geometry, Geometry::Rect(_)) && covered.iter().any(|c| c.contains(&bbox));
-            if !is_pin {
-                blocked.push(rect(&bbox));
+            let mut pieces = vec![shape.geometry.bbox()];
+            for hole in &covered {
+                pieces = pieces.iter().flat_map(|piece| piece.without(hole)).collect();
+            }
+            for piece in pieces {
+                if !blocked.contains(&piece) {
+                    blocked.push(piece);
+                }
             }
         }
         if !blocked.is_empty() {
-            block.obs.push(LefLayerGeometries { layer_name: metal.name.to_string(), geometries: blocked, ..Default::default() });
+            block.obs.push(LefLayerGeometries {
+                layer_name: metal.name.to_string(),
+                geometries: blocked.iter().map(rect).collect(),
+                ..Default::default()
+            });
         }
     }
     Ok(block)

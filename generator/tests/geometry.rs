@@ -1,6 +1,8 @@
 //! Geometry core tests
 
+use bcgen::cell::Cell;
 use bcgen::geom::{grid_down, grid_up, nm, Placement, Point, Polygon, Rect};
+use bcgen::layers;
 
 #[test]
 fn rectangles_take_any_two_corners() {
@@ -94,4 +96,43 @@ fn mirrored_shapes_keep_their_size_and_winding() {
     assert_eq!(mirrored.doubled_area(), ell.doubled_area());
     assert!(mirrored.points.contains(&Point::new(10, -20)));
     assert_eq!(Rect::new(0, 10, 20, 30).mirrored_x(), Rect::new(0, -30, 20, -10));
+}
+
+#[test]
+fn rectangles_lose_exactly_the_area_of_a_hole() {
+    let plate = Rect::new(0, 0, 100, 50);
+    let cases = [
+        (Rect::new(100, 0, 200, 50), 1, 5000),
+        (Rect::new(95, 0, 200, 50), 1, 4750),
+        (Rect::new(-10, -10, 110, 60), 0, 0),
+        (Rect::new(40, 20, 60, 30), 4, 4800),
+        (Rect::new(0, 40, 100, 80), 1, 4000),
+        (Rect::new(-5, 10, 30, 20), 3, 4700),
+    ];
+    for (hole, count, area) in cases {
+        let pieces = plate.without(&hole);
+        println!("{plate} without {hole}: {pieces:?}");
+        assert_eq!(pieces.len(), count, "{hole}");
+        assert_eq!(pieces.iter().map(Rect::area).sum::<i64>(), area, "{hole}");
+        for (index, piece) in pieces.iter().enumerate() {
+            assert!(plate.contains(piece) && !piece.overlaps(&hole), "{piece} for {hole}");
+            assert!(pieces[index + 1..].iter().all(|other| !piece.overlaps(other)), "{piece} overlaps a piece");
+        }
+    }
+}
+
+#[test]
+fn repeated_shapes_are_dropped_and_the_rest_keep_their_order() {
+    let ell = Polygon::new(vec![Point::new(0, 0), Point::new(20, 0), Point::new(20, 10), Point::new(10, 10), Point::new(10, 20), Point::new(0, 20)]);
+    let mut cell = Cell::new("probe");
+    cell.rect(layers::METAL1, Rect::new(0, 0, 10, 10));
+    cell.rect(layers::METAL2, Rect::new(0, 0, 10, 10));
+    cell.polygon(layers::METAL2, ell.clone());
+    cell.rect(layers::METAL1, Rect::new(0, 0, 10, 10));
+    cell.rect(layers::METAL1, Rect::new(0, 0, 10, 15));
+    cell.polygon(layers::METAL2, ell.clone());
+    let mut kept = cell.clone();
+    kept.drop_duplicates();
+    let wanted = [cell.shapes[0].clone(), cell.shapes[1].clone(), cell.shapes[2].clone(), cell.shapes[4].clone()];
+    assert_eq!(kept.shapes, wanted);
 }

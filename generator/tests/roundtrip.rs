@@ -2,7 +2,6 @@
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
-use std::process::Command;
 use std::time::Duration;
 
 use bcgen::cell::{Cell, Geometry};
@@ -14,7 +13,7 @@ use bcgen::rules::Rules;
 use bcgen::{gdsio, lefio};
 
 mod common;
-use common::Scratch;
+use common::{build_all, Scratch};
 
 fn kit() -> PathBuf {
     PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT")).join("ihp-sg13g2")
@@ -63,12 +62,6 @@ fn polygons_and_instances_survive_the_round_trip() {
     assert_eq!(back["top"].instances, top.instances);
     assert!(back["leaf"].shapes.iter().any(|s| s.geometry == Geometry::Polygon(ell.clone())));
     assert!(back["leaf"].shapes.iter().any(|s| s.geometry == Geometry::Rect(Rect::new(0, 0, 100, 100))));
-}
-
-/// Runs the built bcgen for every cell into `out`, as make does.
-fn build_all(out: &Path) {
-    let run = Command::new(env!("CARGO_BIN_EXE_bcgen")).args(["--out", out.to_str().unwrap(), "all"]).output().expect("bcgen runs");
-    assert!(run.status.success(), "bcgen into {}: {}", out.display(), String::from_utf8_lossy(&run.stderr));
 }
 
 fn listing(folder: &Path) -> Vec<String> {
@@ -140,6 +133,30 @@ fn metal_outside_every_pin_becomes_an_obstruction() {
     let block = lefio::abstract_of(&cell).unwrap();
     assert_eq!(block.obs.len(), 1);
     assert_eq!(block.obs[0].layer_name, "Metal2");
+}
+
+#[test]
+fn an_obstruction_stops_at_the_pin_that_its_metal_joins() {
+    let bus = Rect::new(0, 0, 1000, 300);
+    let mut cell = Cell::new("clipped");
+    cell.rect(layers::METAL2, bus);
+    cell.rect(layers::METAL2, Rect::new(100, 0, 300, 2000));
+    cell.rect(layers::METAL2, Rect::new(500, -200, 700, 2000));
+    cell.rect(layers::METAL2, Rect::new(100, 0, 300, 2000));
+    cell.port("PAD", bcgen::cell::PinUse::Signal, layers::METAL2, &[bus]);
+    cell.to_origin();
+    let block = lefio::abstract_of(&cell).unwrap();
+    assert_eq!(block.obs.len(), 1);
+    let found: Vec<String> = block.obs[0]
+        .geometries
+        .iter()
+        .map(|g| match g {
+            lef21::LefGeometry::Shape(lef21::LefShape::Rect(a, b)) => format!("{} {} {} {}", a.x, a.y, b.x, b.y),
+            other => panic!("unexpected obstruction {other:?}"),
+        })
+        .collect();
+    println!("obstructions: {found:?}");
+    assert_eq!(found, ["0.1 0.5 0.3 2.2", "0.5 0 0.7 0.2", "0.5 0.5 0.7 2.2"]);
 }
 
 #[test]

@@ -1,6 +1,7 @@
 //! Shared test helpers
 
 use std::path::{Path, PathBuf};
+use std::process::Command;
 
 /// A folder of one test's own below the target's scratch space, removed again when the test passes.
 pub struct Scratch(PathBuf);
@@ -34,4 +35,11 @@ impl Drop for Scratch {
             let _ = std::fs::remove_dir_all(&self.0);
         }
     }
+}
+
+/// Runs the built bcgen for every cell into `out`, as make does.
+#[allow(dead_code)]
+pub fn build_all(out: &Path) {
+    let run = Command::new(env!("CARGO_BIN_EXE_bcgen")).args(["--out", out.to_str().unwrap(), "all"]).output().expect("bcgen runs");
+    assert!(run.status.success(), "bcgen into {}: {}", out.display(), String::from_utf8_lossy(&run.stderr));
 }
