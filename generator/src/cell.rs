@@ -1,9 +1,11 @@
 //! Cells, shapes, labels and instances
 
+use std::collections::HashSet;
+
 use crate::geom::{Placement, Point, Polygon, Rect};
 use crate::layers::{self, Layer};
 
-#[derive(Clone, Debug, PartialEq, Eq)]
+#[derive(Clone, Debug, PartialEq, Eq, Hash)]
 pub enum Geometry {
     Rect(Rect),
     Polygon(Polygon),
@@ -18,7 +20,7 @@ impl Geometry {
     }
 }
 
-#[derive(Clone, Debug, PartialEq, Eq)]
+#[derive(Clone, Debug, PartialEq, Eq, Hash)]
 pub struct Shape {
     pub layer: Layer,
     pub geometry: Geometry,
@@ -106,6 +108,12 @@ impl Cell {
         }
     }
 
+    /// Drops every shape that repeats an earlier one on the same layer, keeping the order of the rest.
+    pub fn drop_duplicates(&mut self) {
+        let mut seen = HashSet::new();
+        self.shapes.retain(|shape| seen.insert(shape.clone()));
+    }
+
     pub fn shapes_on(&self, layer: Layer) -> impl Iterator<Item = &Shape> {
         self.shapes.iter().filter(move |s| s.layer == layer)
     }
@@ -135,6 +143,28 @@ impl Cell {
             }
         }
         self.outline = self.outline.map(|o| o.shifted(dx, dy));
+    }
+
+    /// Mirrors every shape, label, pin, instance and the outline about y = 0.
+    pub fn mirror_x(&mut self) {
+        for shape in &mut self.shapes {
+            shape.geometry = match &shape.geometry {
+                Geometry::Rect(r) => Geometry::Rect(r.mirrored_x()),
+                Geometry::Polygon(p) => Geometry::Polygon(p.mirrored_x()),
+            };
+        }
+        for label in &mut self.labels {
+            label.at = label.at.mirrored_x();
+        }
+        for instance in &mut self.instances {
+            instance.placement = instance.placement.mirrored_x();
+        }
+        for pin in &mut self.pins {
+            for r in &mut pin.rects {
+                *r = r.mirrored_x();
+            }
+        }
+        self.outline = self.outline.map(|o| o.mirrored_x());
     }
 
     /// Moves the cell so that its outline (or bounding box) starts at the origin.

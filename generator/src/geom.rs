@@ -38,6 +38,11 @@ impl Point {
     pub fn shifted(self, dx: i64, dy: i64) -> Self {
         Point::new(self.x + dx, self.y + dy)
     }
+
+    /// The point mirrored about y = 0.
+    pub fn mirrored_x(self) -> Self {
+        Point::new(self.x, -self.y)
+    }
 }
 
 /// Axis-aligned rectangle, lower-left inclusive corner first.
@@ -104,6 +109,21 @@ impl Rect {
         (dx * dx + dy * dy).sqrt()
     }
 
+    /// The parts of this rectangle outside `hole`: up to four rectangles, none when the hole covers it.
+    pub fn without(&self, hole: &Rect) -> Vec<Rect> {
+        if !self.overlaps(hole) {
+            return vec![*self];
+        }
+        let (low, high) = (self.y0.max(hole.y0), self.y1.min(hole.y1));
+        let pieces = [
+            Rect::new(self.x0, self.y0, self.x1, low),
+            Rect::new(self.x0, high, self.x1, self.y1),
+            Rect::new(self.x0, low, self.x0.max(hole.x0), high),
+            Rect::new(self.x1.min(hole.x1), low, self.x1, high),
+        ];
+        pieces.into_iter().filter(|piece| piece.area() > 0).collect()
+    }
+
     pub fn on_grid(&self) -> bool {
         [self.x0, self.y0, self.x1, self.y1].iter().all(|&v| on_grid(v))
     }
@@ -115,6 +135,11 @@ impl Rect {
             Point::new(self.x1, self.y1),
             Point::new(self.x0, self.y1),
         ]
+    }
+
+    /// The rectangle mirrored about y = 0.
+    pub fn mirrored_x(&self) -> Rect {
+        Rect::new(self.x0, -self.y1, self.x1, -self.y0)
     }
 
     pub fn transformed(&self, placement: &Placement) -> Rect {
@@ -138,7 +163,7 @@ impl fmt::Display for Rect {
 }
 
 /// Simple polygon without holes, vertices in order.
-#[derive(Clone, Debug, PartialEq, Eq)]
+#[derive(Clone, Debug, PartialEq, Eq, Hash)]
 pub struct Polygon {
     pub points: Vec<Point>,
 }
@@ -179,6 +204,11 @@ impl Polygon {
     pub fn transformed(&self, placement: &Placement) -> Polygon {
         Polygon::new(self.points.iter().map(|&p| placement.apply(p)).collect())
     }
+
+    /// The polygon mirrored about y = 0, its vertices reversed so that it keeps its winding.
+    pub fn mirrored_x(&self) -> Polygon {
+        Polygon::new(self.points.iter().rev().map(|p| p.mirrored_x()).collect())
+    }
 }
 
 /// Orientation and offset of a placed instance, as in GDS (mirror about x, then rotate, then move).
@@ -195,6 +225,11 @@ impl Placement {
         Placement { origin: Point::new(x, y), mirror_x: false, quarter_turns: 0 }
     }
 
+    /// The placement that puts a cell where this one puts it, mirrored about y = 0.
+    pub fn mirrored_x(&self) -> Placement {
+        Placement { origin: self.origin.mirrored_x(), mirror_x: !self.mirror_x, quarter_turns: (4 - self.quarter_turns % 4) % 4 }
+    }
+
     pub fn apply(&self, point: Point) -> Point {
         let mirrored = if self.mirror_x { Point::new(point.x, -point.y) } else { point };
         let turned = match self.quarter_turns % 4 {
@@ -205,4 +240,28 @@ impl Placement {
         };
         turned.shifted(self.origin.x, self.origin.y)
     }
+}
+
+/// Square cuts of `size` centred in `area`, at the array spacing where the array is large.
+pub fn cut_array(area: Rect, size: i64, space: i64, array_space: i64, array_count: i64) -> Vec<Rect> {
+    let fit = |length: i64, gap: i64| ((length + gap) / (size + gap)).max(0);
+    let (mut columns, mut rows) = (fit(area.width(), space), fit(area.height(), space));
+    let mut gap = space;
+    if columns >= array_count && rows >= array_count {
+        gap = array_space;
+        columns = fit(area.width(), gap);
+        rows = fit(area.height(), gap);
+    }
+    let used = |count: i64| count * size + (count - 1).max(0) * gap;
+    let x_start = area.x0 + grid_down((area.width() - used(columns)) / 2);
+    let y_start = area.y0 + grid_down((area.height() - used(rows)) / 2);
+    let mut cuts = Vec::new();
+    for row in 0..rows {
+        for column in 0..columns {
+            let x = x_start + column * (size + gap);
+            let y = y_start + row * (size + gap);
+            cuts.push(Rect::new(x, y, x + size, y + size));
+        }
+    }
+    cuts
 }
