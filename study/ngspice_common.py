@@ -20,6 +20,16 @@ CORNERS = {
     "ss_cold": {"mos": "mos_ss", "res": "res_bcs", "cap": "cap_bcs", "dio": "dio_ss", "temp": -40, "vdd": 1.08},
 }
 
+# kit files that every study deck reads, under the kit's folder
+NGSPICE = "libs.tech/ngspice"
+KIT_FILES = [
+    f"{NGSPICE}/.spiceinit",
+    *(f"{NGSPICE}/osdi/{name}.osdi" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")),
+    *(f"{NGSPICE}/models/{name}.lib" for name in ("cornerMOSlv", "sg13g2_moslv_mod", "cornerRES", "resistors_mod",
+                                                  "cornerCAP", "capacitors_mod", "cornerDIO", "diodes",
+                                                  "sg13g2_esd", "sg13g2_dschottky_nbl1_mod")),
+]
+
 # gated PMOS on each pad, and the HBM source's ideal peak into a short
 UP_WIDTH_UM = 120.0
 SHORT_NOMINAL_A = 500.0 / 1500.0
@@ -90,9 +100,20 @@ def run_ngspice(folder, deck, files):
     return code, (folder / "ngspice.log").read_text(errors="replace")
 
 
-def missing_tools():
-    """Prints and returns what a study needs and this machine lacks."""
-    missing = [] if "PDK_ROOT" in os.environ else ["PDK_ROOT is not set"]
+def missing_kit_files(extra=()):
+    """Problems with PDK_ROOT or with the kit files a study reads, each naming the path."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        return ["PDK_ROOT is not set"]
+    kit = Path(root) / KIT
+    if not kit.is_dir():
+        return [f"no {KIT} kit under PDK_ROOT {root} (missing folder {kit})"]
+    return [f"kit file {kit / name} is missing" for name in [*KIT_FILES, *extra] if not (kit / name).is_file()]
+
+
+def missing_tools(kit_files=()):
+    """Prints and returns what a study needs and this machine lacks; `kit_files` are the study's own."""
+    missing = missing_kit_files(kit_files)
     if shutil.which("ngspice") is None:
         missing.append("ngspice is not on PATH")
     for line in missing:

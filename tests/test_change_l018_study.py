@@ -1,6 +1,10 @@
 # Channel-length review runner
 
 import importlib.util
+import os
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -9,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SPEC = importlib.util.spec_from_file_location("change_l018_run", ROOT / "study" / "change_l018" / "run.py")
 run = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(run)
+import ngspice_common  # noqa: E402
 
 
 def zap_log(**changes):
@@ -18,8 +23,10 @@ def zap_log(**changes):
     return "\n".join(f"figure {name} {value}" for name, value in values.items())
 
 
-def cap_log(pad_values):
-    return "\n".join(f"point {0.11 * index:.2f} {pad} 1e-14" for index, pad in enumerate(pad_values))
+def cap_log(pad_values, up_values=None):
+    up_values = up_values or [1e-14] * len(pad_values)
+    return "\n".join(f"point {0.11 * index:.2f} {pad} {up}"
+                     for index, (pad, up) in enumerate(zip(pad_values, up_values)))
 
 
 def test_a_finished_zap_passes():
@@ -60,3 +67,65 @@ def test_the_largest_capacitance_is_taken_in_either_order(order):
 def test_a_short_capacitance_sweep_fails():
     _, problems = run.read_log("cap", 0, cap_log([1e-13] * (run.CAP_POINTS - 1)))
     assert any("capacitance points" in problem for problem in problems)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+def test_the_largest_pmos_capacitance_is_taken_in_either_order(order):
+    pads = [1.0e-13] * run.CAP_POINTS
+    ups = [2.0e-14 + index * 1e-15 for index in range(run.CAP_POINTS)][::order]
+    values, problems = run.read_log("cap", 0, cap_log(pads, ups))
+    assert problems == []
+    assert values["up_cap_max"] == max(ups)
+    assert values["up_cap_0v"] == ups[0]
+    assert values["pad_cap_max"] == 1.0e-13
+
+
+def fake_kit(tmp_path, names):
+    for name in names:
+        path = tmp_path / ngspice_common.KIT / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("")
+    return tmp_path
+
+
+def run_copy(tmp_path, kit, *arguments):
+    """(finished process, whether ngspice was called) of a copy of the runner, with a stand-in ngspice."""
+    shutil.copytree(ROOT / "study", tmp_path / "study")
+    mark = tmp_path / "ngspice_called"
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "ngspice").write_text(f"#!/bin/sh\ntouch '{mark}'\nexit 1\n")
+    (tools / "ngspice").chmod(0o755)
+
+    # point PDK_ROOT at the kit of the case
+    env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    env["PATH"] = f"{tools}{os.pathsep}{os.environ.get('PATH', '')}"
+    if kit == "installed":
+        env["PDK_ROOT"] = os.environ.get("PDK_ROOT", "/opt/pdk")
+    elif kit == "short":
+        names = [name for name in ngspice_common.KIT_FILES if not name.endswith("/cornerDIO.lib")]
+        env["PDK_ROOT"] = str(fake_kit(tmp_path / "kit", names))
+    elif kit is not None:
+        env["PDK_ROOT"] = kit
+
+    done = subprocess.run([sys.executable, str(tmp_path / "study" / "change_l018" / "run.py"), *arguments],
+                          cwd=tmp_path, env=env, capture_output=True, text=True, timeout=300)
+    print(done.stderr)
+    return done, mark.exists()
+
+
+@pytest.mark.parametrize("kit, arguments, code, message", [
+    (None, [], 1, "PDK_ROOT is not set"),
+    ("/nonexistent/nokit", [], 1, "/nonexistent/nokit/ihp-sg13g2"),
+    ("short", [], 1, "/cornerDIO.lib is missing"),
+    ("installed", ["--length", "0.18u"], 2, "unrecognized arguments"),
+    (None, ["--length", "0.18u"], 2, "unrecognized arguments"),
+], ids=["unset", "no kit", "short kit", "unknown argument", "unknown argument and no kit"])
+def test_the_runner_refuses_before_any_run(tmp_path, kit, arguments, code, message):
+    done, called = run_copy(tmp_path, kit, *arguments)
+    assert done.returncode == code
+    assert message in done.stderr
+    assert "Traceback" not in done.stderr
+    assert not called
+    if code == 2:
+        assert done.stderr.startswith("usage: ")

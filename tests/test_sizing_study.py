@@ -1,6 +1,9 @@
 # Sizing study runner
 
 import importlib.util
+import os
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +15,7 @@ SPEC = importlib.util.spec_from_file_location("sizing_run", ROOT / "study" / "si
 run = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(run)
 import floorplan  # noqa: E402
+import ngspice_common  # noqa: E402
 import trigger  # noqa: E402
 
 V3 = run.CANDIDATES["v3"]
@@ -152,6 +156,23 @@ def test_a_pmos_counts_as_off_below_its_threshold_only(tmp_path, gate, off):
     waveform(V3, rows, tmp_path / "stress.txt")
     _, _, ratio, device = run.waveform_stress(V3, tmp_path / "stress.txt")
     assert (device == "xpadp.pmos" and ratio == pytest.approx(1.6 / 2.2)) is off
+
+
+@pytest.mark.parametrize("high", ["drain", "source"])
+@pytest.mark.parametrize("kind, above, off", [("n", 0.4295, True), ("n", 0.4305, False),
+                                              ("p", 0.4095, True), ("p", 0.4105, False)])
+def test_the_drive_is_taken_from_the_conducting_terminal_either_way_round(tmp_path, high, kind, above, off):
+    node = "xmacro.xpadp"
+    if kind == "n":
+        device, drain, source, gate = "xpadp.local", f"{node}.pad_dev", f"{node}.vss_dev", "trig"
+        levels = {gate: 0.3 + above}
+    else:
+        device, drain, source, gate = "xpadp.pmos", f"{node}.pad_dev", f"{node}.vdd_dev", f"{node}.up_gate"
+        levels = {gate: 1.8 - above, "trig": 1.8}
+    levels.update({drain: 1.8, source: 0.3} if high == "drain" else {drain: 0.3, source: 1.8})
+    waveform(V3, [levels], tmp_path / "stress.txt")
+    _, _, ratio, found = run.waveform_stress(V3, tmp_path / "stress.txt")
+    assert (found == device and ratio == pytest.approx(1.5 / run.BVDSS_V[kind])) is off
 
 
 def test_the_waveform_and_ngspice_paths_agree_on_a_made_up_zap(tmp_path):
@@ -325,3 +346,314 @@ def test_a_missing_or_garbled_corner_value_fails(tmp_path):
         trigger.trigger_hand(setting, 319.7, 51.6, corner_folder(tmp_path, CORNER_FILES.replace("rsh_rppd", "rsh_x")))
     with pytest.raises(trigger.ModelError, match="cannot read"):
         trigger.trigger_hand(setting, 319.7, 51.6, tmp_path / "nokit")
+
+
+# worst of the binding and stretch rows
+
+CORNERS = list(run.CORNERS)
+NMOS = ["xpadp.local", "xpadp.vdd_to_pad", "xpadn.local", "xpadn.vdd_to_pad", "rail", "inverter_n"]
+
+
+def study_results(name="v3"):
+    """Every run that the rows of one candidate read, each figure well inside its bound."""
+    candidate = run.CANDIDATES[name]
+    results = {}
+    for corner in CORNERS:
+        for zap in run.ZAPS:
+            values = dict({figure: 1.0 for figure in run.ZAP_FIGURES}, edge_time=1e-9, **stress_values(candidate))
+            results[(zap, corner, name, "bare")] = values
+            results[(zap, corner, name, "stock")] = dict(values)
+        results[("leak", corner, name, "stock")] = {figure: 1e-10 for figure in run.FIGURES["leak"]}
+        for ramp in run.RAMPS:
+            results[(ramp, corner, name, "bare")] = {"clamps_peak": 1e-6}
+        results[("signal", corner, name, "stock")] = {"local_peak": 1e-6}
+        results[("cap", corner, name, "stock")] = {"cap_max": 1e-14}
+        results[("cap_kit", corner, None, None)] = {"cap_max": 2e-13}
+    return results
+
+
+def spread(results, spots, first, order, name="v3"):
+    """Give the spots first, twice first and so on, in the order given or reversed; returns the largest."""
+    for index, ((deck, corner, variant), figure) in enumerate(spots[::order]):
+        results[(deck, corner, name, variant)][figure] = first * (index + 1)
+    return first * len(spots)
+
+
+def over_corners(deck, variant, figure):
+    return [((deck, corner, variant), figure) for corner in CORNERS]
+
+
+def over_zaps(figure, corner="ss"):
+    return [((zap, corner, "bare"), figure) for zap in run.ZAPS]
+
+
+def at_tt(deck, variant, figures):
+    return [((deck, "tt", variant), figure) for figure in figures]
+
+
+# rows function, row, where its figure is read, first value above the base, scale to the row's unit
+ROW_CASES = {
+    **{f"{zap} over corners": (run.binding, zap, over_corners(zap, "bare", "protected_peak"), 1.1, 1)
+       for zap in run.ZAPS},
+    "oxide over zaps": (run.binding, "hbm_oxide", over_zaps("rail_gs"), 1.1, 1),
+    "oxide over corners": (run.binding, "hbm_oxide", over_corners("hbm_nd", "bare", "xpadp_pmos_gd"), 1.1, 1),
+    "oxide over terminals": (run.binding, "hbm_oxide", at_tt("hbm_ps", "bare", ["rail_gs", "rail_gd", "rail_gb"]),
+                             1.1, 1),
+    "oxide over devices": (run.binding, "hbm_oxide",
+                           at_tt("hbm_ps", "bare", [f"{run.vector_name(name)}_gb" for name, *_ in run.devices(V3)]),
+                           1.1, 1),
+    "off ratio over zaps": (run.binding, "hbm_off_bv", over_zaps("rail_off_vds"), 0.6, 1 / 2.0),
+    "off ratio over corners": (run.binding, "hbm_off_bv", over_corners("hbm_pd", "bare", "xpadn_local_off_vds"),
+                               0.6, 1 / 2.0),
+    "off ratio over devices": (run.binding, "hbm_off_bv",
+                               at_tt("hbm_ns", "bare", [f"{run.vector_name(name)}_off_vds" for name in NMOS]),
+                               0.6, 1 / 2.0),
+    "pad leak over pad states": (run.binding, "leak_pad", at_tt("leak", "stock", ["pad_0v_125c", "pad_1v32_125c"]),
+                                 1e-9, 1e9),
+    "pad leak over temperatures": (run.binding, "leak_pad", at_tt("leak", "stock", ["pad_1v32_25c", "pad_1v32_125c"]),
+                                   1e-9, 1e9),
+    "pad leak over corners": (run.binding, "leak_pad", over_corners("leak", "stock", "pad_0v_25c"), 1e-9, 1e9),
+    "VDD leak over temperatures": (run.binding, "leak_vdd", at_tt("leak", "stock", ["vdd_0v_25c", "vdd_0v_125c"]),
+                                   1e-7, 1e6),
+    "VDD leak over corners": (run.binding, "leak_vdd", over_corners("leak", "stock", "vdd_0v_125c"), 1e-7, 1e6),
+    "ramp over ramps": (run.binding, "ramp", [(("ramp10_low", "ff_hot", "bare"), "clamps_peak"),
+                                              (("ramp10_follow", "ff_hot", "bare"), "clamps_peak")], 2e-6, 1e6),
+    "ramp over corners": (run.binding, "ramp", over_corners("ramp10_follow", "bare", "clamps_peak"), 2e-6, 1e6),
+    "edge over corners": (run.binding, "edge", over_corners("hbm_vdd", "bare", "edge_time"), 1.1e-9, 1e9),
+    "signal over corners": (run.binding, "signal", over_corners("signal", "stock", "local_peak"), 2e-6, 1e6),
+    "capacitance over corners": (run.binding, "cap_ratio", over_corners("cap", "stock", "cap_max"), 2e-14, 1 / 2e-13),
+    "fast ramp over ramps": (run.stretch, "ramp_fast", [(("ramp1_low", "ss", "bare"), "clamps_peak"),
+                                                        (("ramp1_follow", "ss", "bare"), "clamps_peak")], 2e-6, 1e6),
+    "fast ramp over corners": (run.stretch, "ramp_fast", over_corners("ramp1_low", "bare", "clamps_peak"), 2e-6, 1e6),
+    "capacitance goal over corners": (run.stretch, "cap_ratio_goal", over_corners("cap", "stock", "cap_max"), 2e-14,
+                                      1 / 2e-13),
+}
+
+
+def row_value(rows_of, row, results, name="v3"):
+    return {label: value for label, value, _, _ in rows_of(results, name)}[row]
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+@pytest.mark.parametrize("case", ROW_CASES.values(), ids=ROW_CASES.keys())
+def test_each_row_takes_its_worst_in_either_order(case, order):
+    rows_of, row, spots, first, scale = case
+    results = study_results()
+    largest = spread(results, spots, first, order)
+    assert row_value(rows_of, row, results) == pytest.approx(largest * scale)
+
+
+def test_the_rows_start_inside_their_bounds():
+    results = study_results()
+    for rows_of in (run.binding, run.stretch):
+        for row, value, limit, _ in rows_of(results, "v3"):
+            assert value is not None and value < limit, row
+
+
+@pytest.mark.parametrize("case", ROW_CASES.values(), ids=ROW_CASES.keys())
+def test_a_failed_run_leaves_its_row_without_a_figure(case):
+    rows_of, row, spots, _, _ = case
+    results = study_results()
+    (deck, corner, variant), _ = spots[-1]
+    del results[(deck, corner, "v3", variant)]
+    assert row_value(rows_of, row, results) is None
+
+
+def test_the_fast_ramps_stay_out_of_the_binding_ramp_and_the_slow_ones_out_of_the_stretch_ramp():
+    results = study_results()
+    spread(results, over_corners("ramp1_follow", "bare", "clamps_peak"), 2e-4, 1)
+    assert row_value(run.binding, "ramp", results) == pytest.approx(1.0)
+    results = study_results()
+    spread(results, over_corners("ramp10_low", "bare", "clamps_peak"), 2e-4, 1)
+    assert row_value(run.stretch, "ramp_fast", results) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("value, meets", [(1000.0, True), (1000.001, False), (None, False)])
+def test_a_candidate_meets_a_row_up_to_its_bound_only(value, meets):
+    meeting = run.row_table("made-up rows", {}, lambda results, name: [("leak_pad", value, 1000.0, "nA")])
+    assert (meeting == list(run.CANDIDATES)) is meets
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+@pytest.mark.parametrize("dimension", ["zaps", "corners"])
+def test_the_stress_rows_name_the_worst_zap_and_corner_in_either_order(dimension, order):
+    results = study_results()
+    if dimension == "zaps":
+        where = [(zap, "ss_cold") for zap in run.ZAPS]
+    else:
+        where = [("hbm_nd", corner) for corner in CORNERS]
+    spread(results, [((zap, corner, "bare"), "xpadn_pmos_gs") for zap, corner in where], 1.1, order)
+    spread(results, [((zap, corner, "bare"), "xpadp_local_off_vds") for zap, corner in where], 0.6, order)
+    worst_zap, worst_corner = where[-1] if order == 1 else where[0]
+    oxide, ratio = run.stress_rows(results, "v3")
+    assert oxide == (pytest.approx(1.1 * len(where)), "xpadn.pmos", worst_zap, worst_corner)
+    assert ratio == (pytest.approx(0.6 * len(where) / 2.0), "xpadp.local", worst_zap, worst_corner)
+
+
+def test_a_failed_zap_leaves_the_stress_rows_without_figures():
+    results = study_results()
+    del results[("hbm_vdd", "ff", "v3", "bare")]
+    assert run.stress_rows(results, "v3") == (None, None)
+
+
+# worst of the device tables
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+@pytest.mark.parametrize("dimension", ["zaps", "corners"])
+def test_each_device_row_names_its_worst_zap_and_corner_in_either_order(dimension, order):
+    results = study_results()
+    if dimension == "zaps":
+        where = [(zap, "ff") for zap in run.ZAPS]
+    else:
+        where = [("hbm_pd", corner) for corner in CORNERS]
+    spread(results, [((zap, corner, "bare"), "rail_gd") for zap, corner in where], 1.1, order)
+    spread(results, [((zap, corner, "bare"), "rail_off_vds") for zap, corner in where], 0.6, order)
+    spread(results, [((zap, corner, "bare"), "rail_on_vds") for zap, corner in where], 0.7, order)
+    worst_zap, worst_corner = where[-1] if order == 1 else where[0]
+    gate, off, driven = run.device_rows(results, "v3", "rail", "n")
+    assert gate == (pytest.approx(1.1 * len(where)), worst_zap, worst_corner)
+    assert off == (pytest.approx(0.6 * len(where) / 2.0), worst_zap, worst_corner)
+    assert driven == (pytest.approx(0.7 * len(where)), worst_zap, worst_corner)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+def test_each_device_row_takes_its_worst_terminal_in_either_order(order):
+    results = study_results()
+    spread(results, at_tt("hbm_ns", "bare", ["xpadn_pmos_gs", "xpadn_pmos_gd", "xpadn_pmos_gb"]), 1.1, order)
+    gate, _, _ = run.device_rows(results, "v3", "xpadn.pmos", "p")
+    assert gate == (pytest.approx(3.3), "hbm_ns", "tt")
+
+
+def test_a_failed_zap_leaves_a_device_row_without_figures():
+    results = study_results()
+    del results[("hbm_ps", "ss_cold", "v3", "bare")]
+    assert run.device_rows(results, "v3", "rail", "n") is None
+    assert run.driven_peak(results, "v3") is None
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+@pytest.mark.parametrize("dimension", ["devices", "zaps", "corners"])
+def test_the_most_strained_driven_device_is_found_in_either_order(dimension, order):
+    results = study_results()
+    if dimension == "devices":
+        where = [("hbm_ns", "ff_hot", run.vector_name(name)) for name, *_ in run.devices(V3)]
+    elif dimension == "zaps":
+        where = [(zap, "tt", "xpadn_local") for zap in run.ZAPS]
+    else:
+        where = [("hbm_vdd", corner, "inverter_p") for corner in CORNERS]
+    spread(results, [((zap, corner, "bare"), f"{label}_on_vds") for zap, corner, label in where], 0.6, order)
+    zap, corner, label = where[-1] if order == 1 else where[0]
+    value, device, found_zap, found_corner = run.driven_peak(results, "v3")
+    assert value == pytest.approx(0.6 * len(where))
+    assert (run.vector_name(device), found_zap, found_corner) == (label, zap, corner)
+
+
+@pytest.mark.parametrize("shifts", [(0.001, 0.002, -0.005), (-0.001, -0.002, 0.005)], ids=["negative", "positive"])
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+def test_the_dantenna_shift_of_largest_magnitude_keeps_its_sign_in_either_order(shifts, order):
+    results = study_results()
+    for corner, shift in zip(CORNERS, shifts[::order]):
+        results[("hbm_pd", corner, "v3", "stock")]["protected_peak"] = 1.0 + shift
+    for corner in CORNERS[len(shifts):]:
+        del results[("hbm_pd", corner, "v3", "stock")]
+    shift, count = run.dantenna_shift(results, "hbm_pd", "v3")
+    assert shift == pytest.approx(max(shifts, key=abs))
+    assert count == len(shifts)
+
+
+def test_no_dantenna_shift_without_a_finished_pair():
+    results = study_results()
+    for corner in CORNERS:
+        del results[("hbm_ps", corner, "v3", "stock")]
+    assert run.dantenna_shift(results, "hbm_ps", "v3") == (None, 0)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+def test_the_waveform_peaks_are_the_largest_over_its_points_in_either_order(tmp_path, order):
+    node = "xmacro.xpadp"
+    rows = [{f"{node}.pad_dev": 2.6, f"{node}.vdd_dev": 0.0, f"{node}.up_gate": 0.2, "trig": 0.1},
+            {f"{node}.pad_dev": 1.1, f"{node}.vdd_dev": 0.0, f"{node}.up_gate": 0.0, "trig": 0.2},
+            {f"{node}.pad_dev": 0.5, f"{node}.vdd_dev": 2.9, f"{node}.up_gate": 0.1, "trig": 0.2}][::order]
+    waveform(V3, rows, tmp_path / "stress.txt")
+    oxide, oxide_device, ratio, ratio_device = run.waveform_stress(V3, tmp_path / "stress.txt")
+    assert (oxide, oxide_device) == (pytest.approx(2.8), "xpadp.pmos")
+    assert (ratio, ratio_device) == (pytest.approx(2.6 / 2.0), "xpadp.local")
+
+
+# kit files and arguments
+
+def fake_kit(tmp_path, names):
+    for name in names:
+        path = tmp_path / ngspice_common.KIT / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("")
+    return tmp_path
+
+
+def test_a_kit_with_every_file_the_study_reads_passes(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path, ngspice_common.KIT_FILES + run.PAD_KIT_FILES)))
+    assert ngspice_common.missing_kit_files(run.PAD_KIT_FILES) == []
+
+
+@pytest.mark.parametrize("name", ngspice_common.KIT_FILES + run.PAD_KIT_FILES)
+def test_a_kit_short_of_one_file_fails_naming_it(tmp_path, monkeypatch, name):
+    names = [other for other in ngspice_common.KIT_FILES + run.PAD_KIT_FILES if other != name]
+    monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path, names)))
+    assert ngspice_common.missing_kit_files(run.PAD_KIT_FILES) == [
+        f"kit file {tmp_path / ngspice_common.KIT / name} is missing"]
+
+
+def test_the_installed_kit_holds_every_file_the_studies_read():
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT must point at the kit"
+    spec = importlib.util.spec_from_file_location("review2_run", ROOT / "study" / "review2" / "run.py")
+    review2 = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(review2)
+    assert ngspice_common.missing_kit_files(run.PAD_KIT_FILES + [review2.RING_LEF]) == []
+
+
+def test_an_empty_pdk_root_counts_as_unset(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "")
+    assert ngspice_common.missing_kit_files() == ["PDK_ROOT is not set"]
+
+
+def run_copy(tmp_path, kit, *arguments):
+    """(finished process, whether ngspice was called) of a copy of the runner, with a stand-in ngspice."""
+    shutil.copytree(ROOT / "study", tmp_path / "study")
+    mark = tmp_path / "ngspice_called"
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "ngspice").write_text(f"#!/bin/sh\ntouch '{mark}'\nexit 1\n")
+    (tools / "ngspice").chmod(0o755)
+
+    # point PDK_ROOT at the kit of the case
+    env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    env["PATH"] = f"{tools}{os.pathsep}{os.environ.get('PATH', '')}"
+    if kit == "installed":
+        env["PDK_ROOT"] = os.environ.get("PDK_ROOT", "/opt/pdk")
+    elif kit == "short":
+        names = [name for name in ngspice_common.KIT_FILES + run.PAD_KIT_FILES if not name.endswith("/sg13g2_io.spi")]
+        env["PDK_ROOT"] = str(fake_kit(tmp_path / "kit", names))
+    elif kit is not None:
+        env["PDK_ROOT"] = kit
+
+    done = subprocess.run([sys.executable, str(tmp_path / "study" / "sizing" / "run.py"), *arguments],
+                          cwd=tmp_path, env=env, capture_output=True, text=True, timeout=300)
+    print(done.stderr)
+    return done, mark.exists()
+
+
+@pytest.mark.parametrize("kit, arguments, code, message", [
+    (None, [], 1, "PDK_ROOT is not set"),
+    ("/nonexistent/nokit", [], 1, "/nonexistent/nokit/ihp-sg13g2"),
+    ("short", [], 1, "/sg13g2_io.spi is missing"),
+    ("installed", ["--corner", "tt"], 2, "unrecognized arguments"),
+    (None, ["--corner", "tt"], 2, "unrecognized arguments"),
+], ids=["unset", "no kit", "short kit", "unknown argument", "unknown argument and no kit"])
+def test_the_runner_refuses_before_any_run(tmp_path, kit, arguments, code, message):
+    done, called = run_copy(tmp_path, kit, *arguments)
+    assert done.returncode == code
+    assert message in done.stderr
+    assert "Traceback" not in done.stderr
+    assert not called
+    if code == 2:
+        assert done.stderr.startswith("usage: ")

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Gated PMOS length study runner
 
+import argparse
 import re
 import sys
 import time
@@ -137,7 +138,10 @@ PLANNED = set(RUNS)
 BOTH = ("stock", "bare")
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="study/change_l018/run.py",
+                                     description="Gated PMOS of bc_rx_pair at L 0.13 um and L 0.18 um")
+    parser.parse_args(argv)
     if missing_tools():
         return 1
 

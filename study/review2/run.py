@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Second review study runner
 
+import argparse
 import os
 import re
 import sys
@@ -16,6 +17,7 @@ ROOT = STUDY.parents[1]
 BUILD = ROOT / "build" / "study" / "review2"
 RESULTS = STUDY / "results.txt"
 WORKERS = 3
+RING_LEF = "libs.ref/sg13g2_io/lef/sg13g2_io.lef"
 
 
 # gate length of the gated PMOS as planned, and as the finger cells now draw it
@@ -85,6 +87,12 @@ def case1_state(peaks):
     return "held" if over and len(over) == len(peaks) else "partly" if over else "wrong"
 
 
+def worst_pmos_leak(results, corners):
+    """Largest gated PMOS leakage with its pad low, in nA per um, over corners and temperatures."""
+    return max(results[("leak", corner)][f"up_0v_{temp}"] * 1e9 / UP_WIDTH_UM
+               for corner in corners for temp in ("25c", "125c"))
+
+
 def case3_state(worst_per_um):
     return "held" if worst_per_um > PAD_LIMIT_NA / UP_WIDTH_UM else "wrong"
 
@@ -138,8 +146,7 @@ def read_macro(path, macro):
 def report_lef():
     say("## Case 2: pad ring rails in the sg13g2_io LEF")
     say("No simulation. Every PIN and OBS shape of the analog pad and of one filler, with its y range.")
-    lef_folder = Path(os.environ["PDK_ROOT"]) / KIT / "libs.ref" / "sg13g2_io" / "lef"
-    main_lef = lef_folder / "sg13g2_io.lef"
+    main_lef = Path(os.environ["PDK_ROOT"]) / KIT / RING_LEF
     supplies = ["iovdd", "iovss", "vdd", "vss"]
     carried = {}
     for macro in ("sg13g2_IOPadAnalog", "sg13g2_Filler200"):
@@ -168,7 +175,7 @@ def report_lef():
             say(f"lef.{macro}.{supply}.edge_to_edge_layers = {len(full)} ({' '.join(full) or 'none'})")
 
     # compare the no-tracks view
-    other = lef_folder / "sg13g2_io_notracks.lef"
+    other = main_lef.with_name("sg13g2_io_notracks.lef")
     if other.exists():
         parsed = read_macro(other, "sg13g2_IOPadAnalog")
         if parsed:
@@ -180,8 +187,11 @@ def report_lef():
     return True, by_abutment
 
 
-def main():
-    if missing_tools():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="study/review2/run.py",
+                                     description="Second review study of bc_rx_pair, cases 1 to 4")
+    parser.parse_args(argv)
+    if missing_tools([RING_LEF]):
         return 1
 
     # run every deck
@@ -265,7 +275,6 @@ def main():
     say("PADP and PADN forced together, TRIG held by the rppd, figures for PADP.")
     leak_corners = list(CORNERS)
     leak_ok = usable("leak", leak_corners)
-    worst_up = 0.0
     over_pad = []
     over_vdd = []
     for corner in leak_corners:
@@ -275,7 +284,6 @@ def main():
         prefix = f"leak.{corner}"
         for temp in ("25c", "125c"):
             up_per_um = values[f"up_0v_{temp}"] * 1e9 / UP_WIDTH_UM
-            worst_up = max(worst_up, up_per_um)
             figure(f"{prefix}.pad_0v_{temp}", values[f"pad_0v_{temp}"] * 1e9, "nA")
             figure(f"{prefix}.pmos_0v_{temp}", up_per_um, "nA/um")
             figure(f"{prefix}.pad_1v32_{temp}", values[f"pad_1v32_{temp}"] * 1e9, "nA")
@@ -288,6 +296,7 @@ def main():
             if values[f"vdd_0v_{temp}"] * 1e6 > VDD_LIMIT_UA:
                 over_vdd.append(f"{corner} {temp}")
     if leak_ok:
+        worst_up = worst_pmos_leak(results, leak_corners)
         state = case3_state(worst_up)
         verdicts.append(f"case 3: {state}, worst PMOS {worst_up:.3g} nA/um; pad over 1 uA: "
                         f"{', '.join(over_pad) or 'none'}; VDD over 10 uA: {', '.join(over_vdd) or 'none'}")

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Sizing study runner
 
+import argparse
 import re
 import sys
 import time
@@ -12,13 +13,18 @@ sys.path.insert(0, str(STUDY.parent))
 sys.path.insert(0, str(STUDY))
 from floorplan import wiring  # noqa: E402
 from trigger import ModelError, trigger_hand  # noqa: E402
-from ngspice_common import (CORNERS, NUMBER, SHORT_NOMINAL_A, corner_libraries, lines, missing_tools,  # noqa: E402
-                            read_figures, run_ngspice, say)
+from ngspice_common import (CORNERS, NGSPICE, NUMBER, SHORT_NOMINAL_A, corner_libraries, lines,  # noqa: E402
+                            missing_tools, read_figures, run_ngspice, say)
 
 ROOT = STUDY.parents[1]
 BUILD = ROOT / "build" / "study" / "sizing"
 RESULTS = STUDY / "results.txt"
 WORKERS = 6
+
+# kit files of the kit pad's capacitance run, beside those of every study
+PAD_KIT_FILES = [*(f"{NGSPICE}/models/{name}.lib" for name in ("cornerMOShv", "sg13g2_moshv_mod",
+                                                                 "sg13g2_svaricaphv_mod")),
+                 "libs.ref/sg13g2_io/spice/sg13g2_io.spi"]
 
 
 # floorplans of one column, strap widths in um and cut counts at each via level
@@ -430,6 +436,45 @@ def stress_rows(results, name):
     return oxide, ratio
 
 
+def device_rows(results, name, device, kind):
+    """(gate V, off ratio, driven drain-source V) of one MOS, each as (value, zap, corner), the largest
+    over every bare zap and corner; None where a run failed."""
+    gate = off = driven = None
+    for zap in ZAPS:
+        for corner in CORNERS:
+            values = results.get((zap, corner, name, "bare"))
+            if values is None:
+                return None
+            here, ratio, on = device_stress(values, device, kind)
+            gate = max(gate or (here, zap, corner), (here, zap, corner))
+            off = max(off or (ratio, zap, corner), (ratio, zap, corner))
+            driven = max(driven or (on, zap, corner), (on, zap, corner))
+    return gate, off, driven
+
+
+def driven_peak(results, name):
+    """(drain-source V, device, zap, corner) of the most strained driven MOS over every bare zap and corner;
+    None where a run failed."""
+    found = []
+    for zap in ZAPS:
+        for corner in CORNERS:
+            values = results.get((zap, corner, name, "bare"))
+            if values is None:
+                return None
+            found += [(values[f"{vector_name(device)}_on_vds"], device, zap, corner)
+                      for device, *_ in devices(CANDIDATES[name])]
+    return max(found)
+
+
+def dantenna_shift(results, zap, name):
+    """(stock less bare peak of the largest magnitude, count) over the corners where both finish."""
+    deltas = [results[(zap, corner, name, "stock")]["protected_peak"]
+              - results[(zap, corner, name, "bare")]["protected_peak"]
+              for corner in CORNERS
+              if (zap, corner, name, "stock") in results and (zap, corner, name, "bare") in results]
+    return (max(deltas, key=abs) if deltas else None), len(deltas)
+
+
 def binding(results, name):
     """(row, figure, bound, unit) of every binding row of one candidate; figure None where a run failed."""
     rows = []
@@ -598,8 +643,11 @@ def report_cross_checks(results, failures):
     say()
 
 
-def main():
-    if missing_tools():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="study/sizing/run.py",
+                                     description="Sizing study of bc_rx_pair, every candidate at every corner")
+    parser.parse_args(argv)
+    if missing_tools(PAD_KIT_FILES):
         return 1
 
     # run the study, then the DC check at the signal run's peak
@@ -673,11 +721,8 @@ def main():
     for name in names:
         cells = []
         for zap in ZAPS:
-            deltas = [results[(zap, corner, name, "stock")]["protected_peak"]
-                      - results[(zap, corner, name, "bare")]["protected_peak"]
-                      for corner in CORNERS
-                      if (zap, corner, name, "stock") in results and (zap, corner, name, "bare") in results]
-            cells.append(f"{max(deltas, key=abs) * 1e3:+.1f} mV of {len(deltas)}" if deltas else "none finished")
+            shift, count = dantenna_shift(results, zap, name)
+            cells.append("none finished" if shift is None else f"{shift * 1e3:+.1f} mV of {count}")
         say(f"| {name} | " + " | ".join(cells) + " |")
     say()
     say("## Zaps with 1 nF of decoupling beside 100 pF, worst over the five corners, V")
@@ -734,35 +779,22 @@ def main():
         "driven drain-source, V | zap, corner |")
     say("|---|---|---|---|---|---|---|")
     for device, kind, *_ in devices(CANDIDATES[DRAWN]):
-        gate = off = driven = None
-        for zap in ZAPS:
-            for corner in CORNERS:
-                values = results.get((zap, corner, DRAWN, "bare"))
-                if values is None:
-                    continue
-                here, ratio, on = device_stress(values, device, kind)
-                gate = max(gate or (here, zap, corner), (here, zap, corner))
-                off = max(off or (ratio, zap, corner), (ratio, zap, corner))
-                driven = max(driven or (on, zap, corner), (on, zap, corner))
-        if gate is None:
+        found = device_rows(results, DRAWN, device, kind)
+        if found is None:
             say(f"| {device} | FAILED | | | | | |")
             continue
+        gate, off, driven = found
         say(f"| {device} | {gate[0]:.4g} | {gate[1]}, {gate[2]} | {off[0]:.3f} | {off[1]}, {off[2]} | "
             f"{driven[0]:.4g} | {driven[1]}, {driven[2]} |")
     say()
     say("Largest drain-source voltage of a driven device, which BVDSS does not bound:")
     for name in names:
-        candidate = CANDIDATES[name]
-        found = []
-        for zap in ZAPS:
-            for corner in CORNERS:
-                values = results.get((zap, corner, name, "bare"))
-                if values:
-                    found += [(values[f"{vector_name(device)}_on_vds"], device, zap, corner)
-                              for device, *_ in devices(candidate)]
-        if found:
-            value, device, zap, corner = max(found)
-            say(f"- {name}: {value:.4g} V on {device}, {zap} at {corner}")
+        found = driven_peak(results, name)
+        if found is None:
+            say(f"- {name}: FAILED")
+            continue
+        value, device, zap, corner = found
+        say(f"- {name}: {value:.4g} V on {device}, {zap} at {corner}")
     say()
 
     # detail leakage, ramps, signal and capacitance
