@@ -53,6 +53,14 @@ def not_negative(figures, name):
     return value
 
 
+def flowing(figures, name):
+    """A current that the bench's bias drives, so that exactly 0 means the deck measured nothing."""
+    value = not_negative(figures, name)
+    if value == 0:
+        raise BenchError(f"{name} is 0, but the bias drives a current here, so the deck measured nothing")
+    return value
+
+
 def worst(values):
     """(name, value) of the largest value."""
     if not values:

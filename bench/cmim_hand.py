@@ -2,15 +2,13 @@
 # MIM capacitance by hand
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from finger_hand import (  # noqa: E402
-    MODEL_FOLDER, NUMBER, HandError, device_of, evaluate, logical_lines, read_cells, read_pairs, read_section,
-    wiring_cap,
-)
+from bench_figures import BenchError  # noqa: E402
+from finger_hand import device_of, evaluate, read_cells, wiring_cap  # noqa: E402
+from kit_files import NUMBER, logical_lines, models_folder, read_pairs, read_section  # noqa: E402
 
 CELL = "bc_test_cap_cmim"
 CAP_CORNERS = ("typ", "bcs", "wcs")
@@ -31,22 +29,15 @@ def read_core(path):
         if len(tokens) >= 3 and tokens[0].lower() == ".model" and tokens[1].lower() == "cmim_core":
             body = line[line.index(tokens[2]) + len(tokens[2]):].strip()
             return read_pairs(body.strip("()"), f"{path}:{number}", numbers=False), f"{path}:{number}"
-    raise HandError(f"{path}: no model cmim_core")
-
-
-def read_cap_corner(path, corner):
-    """The .param values of one section of cornerCAP.lib."""
-    return read_section(path, f"cap_{corner}", value_of, numbers=False)
+    raise BenchError(f"{path}: no model cmim_core")
 
 
 class Kit:
     def __init__(self, root, corner):
-        if not root:
-            raise HandError("PDK_ROOT is not set")
+        folder = models_folder(root)
         if corner not in CAP_CORNERS:
-            raise HandError(f"capacitor corner '{corner}' is none of {', '.join(CAP_CORNERS)}")
-        folder = Path(root) / MODEL_FOLDER
-        self.corner = read_cap_corner(folder / "cornerCAP.lib", corner)
+            raise BenchError(f"capacitor corner '{corner}' is none of {', '.join(CAP_CORNERS)}")
+        self.corner = read_section(folder / "cornerCAP.lib", f"cap_{corner}")
         self.core = read_core(folder / "capacitors_mod.lib")
 
     def per_area_and_edge(self):
@@ -54,7 +45,7 @@ class Kit:
         pairs, where = self.core
         for name in ("cj", "cjsw"):
             if name not in pairs:
-                raise HandError(f"{where}: cmim_core has no {name}")
+                raise BenchError(f"{where}: cmim_core has no {name}")
         return value_of(pairs["cj"], self.corner, where), value_of(pairs["cjsw"], self.corner, where)
 
 
@@ -62,7 +53,7 @@ def cmim_cap(kit, params, where):
     """cap_carea * w * l + CJSW * 2 (w + l), with w and l in um."""
     for name in ("w", "l"):
         if name not in params:
-            raise HandError(f"{where}: the cap_cmim has no {name}")
+            raise BenchError(f"{where}: the cap_cmim has no {name}")
     width_um = evaluate(params["w"], {}, where) * 1e6
     length_um = evaluate(params["l"], {}, where) * 1e6
     count = evaluate(params.get("m", "1"), {}, where)
@@ -72,13 +63,13 @@ def cmim_cap(kit, params, where):
 
 def hand_parts(netlist, corner, root=None):
     """(device, wiring) capacitance in farads at the top plate of bc_test_cap_cmim, every other node at AC ground."""
-    kit = Kit(root if root is not None else os.environ.get("PDK_ROOT"), corner)
+    kit = Kit(root, corner)
     cells = read_cells(netlist)
     if CELL not in cells:
-        raise HandError(f"{netlist} holds no {CELL}")
+        raise BenchError(f"{netlist} holds no {CELL}")
     ports, lines = cells[CELL]
     if not ports:
-        raise HandError(f"{netlist}: {CELL} has no ports")
+        raise BenchError(f"{netlist}: {CELL} has no ports")
     plus = ports[0]
     device = wiring = 0.0
     count = 0
@@ -92,11 +83,11 @@ def hand_parts(netlist, corner, root=None):
             continue
         model, params = found
         if model != "cap_cmim":
-            raise HandError(f"{where}: {model} is beyond this hand calculation")
+            raise BenchError(f"{where}: {model} is beyond this hand calculation")
         device += cmim_cap(kit, params, where)
         count += 1
     if count == 0:
-        raise HandError(f"{netlist}: {CELL} holds no cap_cmim")
+        raise BenchError(f"{netlist}: {CELL} holds no cap_cmim")
     return device, wiring
 
 
@@ -107,7 +98,7 @@ def main():
     args = parser.parse_args()
     try:
         device, wiring = hand_parts(args.netlist, args.cap)
-    except HandError as error:
+    except BenchError as error:
         print(f"cmim_hand: {error}", file=sys.stderr)
         return 1
     print(f"cmim_device_ff = {device * 1e15:.6g}")

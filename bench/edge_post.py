@@ -10,11 +10,17 @@ from bench_figures import BenchError, figure, positive, post_main  # noqa: E402
 
 def results(figures):
     stop_ns = positive(figures, "stop_ns")
-    end_ns = figure(figures, "end_ns")
+    end_ns = positive(figures, "end_ns")
     positive(figures, "source_peak_a")
+
+    # refuse a crossing at or before the zap's start
+    # The source current rises from 0 through the HBM inductor, so the clamp cannot carry
+    # half of it at time 0, and a crossing there means that the deck compared nothing.
     edge_ns = 1e9 * figure(figures, "edge_s")
     if edge_ns < 0:
         raise BenchError(f"edge_s is {edge_ns:g} ns, before the zap")
+    if edge_ns == 0:
+        raise BenchError("edge_s is 0 ns, the zap's start, where the source carries no current yet")
 
     # accept a crossing before any stop
     if edge_ns <= end_ns:

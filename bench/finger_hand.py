@@ -9,11 +9,14 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from bench_figures import BenchError  # noqa: E402
+from kit_files import logical_lines, models_folder, read_pairs, read_section, spice_number  # noqa: E402
+
 CELLS = ("bc_down_diode_s", "bc_down_diode_l", "bc_up_diode_s", "bc_up_diode_l",
          "bc_pad_clamp", "bc_vdd_pad_clamp", "bc_up_diode_x24")
 MOS_CARDS = {"sg13_lv_nmos": "sg13g2_lv_nmos_psp", "sg13_lv_pmos": "sg13g2_lv_pmos_psp"}
 AREA_NAMES = ("as", "ad", "ps", "pd")
-MODEL_FOLDER = Path("ihp-sg13g2/libs.tech/ngspice/models")
 
 # ngspice diode constants
 DIODE_BOLTZ = 1.38064852e-23
@@ -27,37 +30,14 @@ EPS0 = 8.8541878176e-12
 EPSR_SI = 11.8
 KELVIN = 273.15
 
-SCALES = (("meg", 1e6), ("mil", 25.4e-6), ("t", 1e12), ("g", 1e9), ("k", 1e3),
-          ("m", 1e-3), ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15), ("a", 1e-18))
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([A-Za-z]*)$")
-PAIR = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*('[^']*'|[^\s'=]+)")
-
-
-class HandError(Exception):
-    pass
-
 
 # numbers and expressions
-
-def spice_number(text, where):
-    match = NUMBER.match(text.strip())
-    if not match:
-        raise HandError(f"{where}: '{text}' is not a number")
-    value = float(match.group(1))
-    suffix = match.group(2).lower()
-    if not suffix:
-        return value
-    for name, scale in SCALES:
-        if suffix.startswith(name):
-            return value * scale
-    raise HandError(f"{where}: '{text}' has an unknown scale factor")
-
 
 def check_expression(text, where):
     try:
         return ast.parse(text.strip(), mode="eval")
     except SyntaxError:
-        raise HandError(f"{where}: cannot read the expression '{text}'") from None
+        raise BenchError(f"{where}: cannot read the expression '{text}'") from None
 
 
 def evaluate(text, names, where):
@@ -75,7 +55,7 @@ def evaluate(text, names, where):
         if isinstance(node, ast.Name):
             key = node.id.lower()
             if key not in names:
-                raise HandError(f"{where}: '{node.id}' is not defined")
+                raise BenchError(f"{where}: '{node.id}' is not defined")
             return names[key]
         if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
             value = walk(node.operand)
@@ -92,48 +72,12 @@ def evaluate(text, names, where):
                 return left / right
             if isinstance(node.op, ast.Pow):
                 return left ** right
-        raise HandError(f"{where}: the expression {text} is beyond this hand calculation")
+        raise BenchError(f"{where}: the expression {text} is beyond this hand calculation")
 
     return walk(tree)
 
 
 # SPICE files
-
-def logical_lines(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise HandError(f"cannot read {path}: {error.strerror}") from None
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        stripped = raw.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise HandError(f"{path}:{number}: a continuation line opens the file")
-            first, joined = lines[-1]
-            lines[-1] = (first, joined + " " + stripped[1:])
-        else:
-            lines.append((number, stripped))
-    return lines
-
-
-def read_pairs(text, where, numbers=True):
-    pairs = {}
-    position = 0
-    text = text.strip()
-    while text[position:].strip():
-        match = PAIR.match(text, position)
-        if not match:
-            raise HandError(f"{where}: cannot read '{text[position:].strip()[:60]}'")
-        name, value = match.group(1).lower(), match.group(2)
-        if numbers and not value.startswith("'"):
-            spice_number(value, where)
-        pairs[name] = value
-        position = match.end()
-    return pairs
-
 
 def read_models(path):
     models = {}
@@ -143,11 +87,11 @@ def read_models(path):
         where = f"{path}:{number}"
         match = re.match(r"\.model\s+(\S+)\s+(\w+)\s*(.*)$", line, re.IGNORECASE)
         if not match:
-            raise HandError(f"{where}: cannot read the model card")
+            raise BenchError(f"{where}: cannot read the model card")
         body = match.group(3).strip()
         if body.startswith("("):
             if not body.endswith(")"):
-                raise HandError(f"{where}: the model card's parenthesis is not closed")
+                raise BenchError(f"{where}: the model card's parenthesis is not closed")
             body = body[1:-1]
         models[match.group(1).lower()] = (read_pairs(body, where), where)
     return models
@@ -162,7 +106,7 @@ def read_subckt_line(path, name):
             if not start:
                 return {}, f"{path}:{number}"
             return read_pairs(rest[start.start():], f"{path}:{number}"), f"{path}:{number}"
-    raise HandError(f"{path}: no subcircuit {name}")
+    raise BenchError(f"{path}: no subcircuit {name}")
 
 
 def read_subckt_params(path, name):
@@ -176,35 +120,17 @@ def read_subckt_params(path, name):
             break
         elif inside and keyword in (".param", ".params"):
             return read_pairs(line[len(tokens[0]):], f"{path}:{number}", numbers=False)
-    raise HandError(f"{path}: no .params line in subcircuit {name}")
-
-
-def read_section(path, section, value, numbers=True):
-    """The .param values of one .LIB section of a corner file, each read by `value`."""
-    params = {}
-    inside = False
-    for number, line in logical_lines(path):
-        tokens = line.split()
-        keyword = tokens[0].lower()
-        if keyword == ".lib" and len(tokens) == 2 and tokens[1].lower() == section:
-            inside = True
-        elif inside and keyword == ".endl":
-            return params
-        elif inside and keyword == ".param":
-            where = f"{path}:{number}"
-            for name, text in read_pairs(line[len(tokens[0]):], where, numbers=numbers).items():
-                params[name] = value(text, params, where)
-    raise HandError(f"{path}: no section {section}")
+    raise BenchError(f"{path}: no .params line in subcircuit {name}")
 
 
 def read_corner(path, process):
-    return read_section(path, f"mos_{process}".lower(), evaluate)
+    return read_section(path, f"mos_{process}")
 
 
 def model_value(model, name, names):
     pairs, where = model
     if name not in pairs:
-        raise HandError(f"{where}: the model has no parameter {name}")
+        raise BenchError(f"{where}: the model has no parameter {name}")
     return evaluate(pairs[name], names, where)
 
 
@@ -212,9 +138,7 @@ def model_value(model, name, names):
 
 class Kit:
     def __init__(self, root, process):
-        if not root:
-            raise HandError("PDK_ROOT is not set")
-        folder = Path(root) / MODEL_FOLDER
+        folder = models_folder(root)
         self.diodes_path = folder / "diodes.lib"
         self.corner_path = folder / "cornerMOSlv.lib"
         self.mos_path = folder / "sg13g2_moslv_mod.lib"
@@ -228,12 +152,12 @@ class Kit:
         for device, card in MOS_CARDS.items():
             defaults, where = read_subckt_line(self.mos_path, device)
             if card not in models:
-                raise HandError(f"{self.parm_path}: no model {card}")
+                raise BenchError(f"{self.parm_path}: no model {card}")
             self.mos[device] = (defaults, where, models[card])
 
     def diode(self, name):
         if name not in self.diodes:
-            raise HandError(f"{self.diodes_path}: no model {name}")
+            raise BenchError(f"{self.diodes_path}: no model {name}")
         return self.diodes[name]
 
 
@@ -245,16 +169,16 @@ def first_of(model, names, default=None):
         if name in pairs:
             return model_value(model, name, {})
     if default is None:
-        raise HandError(f"{model[1]}: the model has none of {', '.join(names)}")
+        raise BenchError(f"{model[1]}: the model has none of {', '.join(names)}")
     return default
 
 
 # zero-bias capacitance of one area unit, scaled as ngspice does with tlevc 0
 def diode_cap_per_unit(model, temp_c):
     if first_of(model, ("tlevc",), 0.0) != 0.0:
-        raise HandError(f"{model[1]}: tlevc other than 0 is beyond this hand calculation")
+        raise BenchError(f"{model[1]}: tlevc other than 0 is beyond this hand calculation")
     if first_of(model, ("cjsw", "cjp"), 0.0) != 0.0:
-        raise HandError(f"{model[1]}: a sidewall capacitance is beyond this hand calculation")
+        raise BenchError(f"{model[1]}: a sidewall capacitance is beyond this hand calculation")
     cj = first_of(model, ("cj0", "cjo", "cj"))
     grading = first_of(model, ("m", "mj"), 0.5)
     potential = first_of(model, ("vj", "pb"), 1.0)
@@ -280,14 +204,14 @@ def diode_cap_per_unit(model, temp_c):
 def dantenna_cap(kit, params, temp_c, where):
     for name in ("l", "w"):
         if name not in params:
-            raise HandError(f"{where}: the dantenna has no {name}")
+            raise BenchError(f"{where}: the dantenna has no {name}")
     length = spice_number(params["l"], where)
     width = spice_number(params["w"], where)
     count = spice_number(params.get("m", "1"), where)
     area_um2 = length * width / 1e-12
     perimeter_um = 2 * (length + width) / 1e-6
     if "dev_c" not in kit.antenna:
-        raise HandError(f"{kit.diodes_path}: the dantenna has no DEV_C")
+        raise BenchError(f"{kit.diodes_path}: the dantenna has no DEV_C")
     corners = spice_number(kit.antenna["dev_c"], str(kit.diodes_path))
     return count * (area_um2 * diode_cap_per_unit(kit.diode("darea"), temp_c)
                     + perimeter_um * diode_cap_per_unit(kit.diode("dperim"), temp_c)
@@ -303,9 +227,9 @@ def terminal_geometry(values, given, terminal, where):
     if given:
         missing = [name for name in (area_name, perimeter_name) if name not in given]
         if missing:
-            raise HandError(f"{where}: the netlist gives no {' or '.join(missing)} for the {terminal} on PAD")
+            raise BenchError(f"{where}: the netlist gives no {' or '.join(missing)} for the {terminal} on PAD")
         if values["as"] <= 1e-50:
-            raise HandError(f"{where}: the kit's subcircuit replaces ad, pd and ps when as is 0 or missing")
+            raise BenchError(f"{where}: the kit's subcircuit replaces ad, pd and ps when as is 0 or missing")
         return values[area_name], values[perimeter_name]
 
     # Without as the subcircuit computes all four from w and ng, with shared drains for an even ng.
@@ -340,7 +264,7 @@ def mos_values(kit, device, params, where):
         values[name] = spice_number(text, where)
     for name in ("w", "l", "ng", "m", "as", "wmin", "z1", "z2"):
         if name not in values:
-            raise HandError(f"{defaults_where}: {device} has no parameter {name}")
+            raise BenchError(f"{defaults_where}: {device} has no parameter {name}")
     return values
 
 
@@ -349,7 +273,7 @@ def mos_cap(kit, device, params, terminal, temp_c, where):
     values = mos_values(kit, device, params, where)
     width, length, fingers, count = values["w"], values["l"], values["ng"], values["m"]
     if fingers < 1 or fingers != int(fingers):
-        raise HandError(f"{where}: ng={fingers} is not a finger count")
+        raise BenchError(f"{where}: ng={fingers} is not a finger count")
     given = [name for name in AREA_NAMES if name in params]
     area, perimeter = terminal_geometry(values, given, terminal, where)
 
@@ -360,11 +284,11 @@ def mos_cap(kit, device, params, terminal, temp_c, where):
         return model_value(card, name, names)
 
     if get("swjunasym") != 0:
-        raise HandError(f"{card[1]}: swjunasym other than 0 is beyond this hand calculation")
+        raise BenchError(f"{card[1]}: swjunasym other than 0 is beyond this hand calculation")
     if get("swjuncap") not in (2, 3):
-        raise HandError(f"{card[1]}: swjuncap other than 2 or 3 is beyond this hand calculation")
+        raise BenchError(f"{card[1]}: swjuncap other than 2 or 3 is beyond this hand calculation")
     if get("swgeo") not in (1, 2):
-        raise HandError(f"{card[1]}: swgeo other than 1 or 2 is beyond this hand calculation")
+        raise BenchError(f"{card[1]}: swgeo other than 1 or 2 is beyond this hand calculation")
 
     # shrink the widths as PSP does
     finger_width = width / fingers
@@ -424,7 +348,7 @@ def read_cells(path):
         keyword = tokens[0].lower()
         if keyword == ".subckt":
             if len(tokens) < 2:
-                raise HandError(f"{path}:{number}: a subcircuit without a name")
+                raise BenchError(f"{path}:{number}: a subcircuit without a name")
             current = tokens[1].lower()
             ports = [token.lower() for token in tokens[2:] if "=" not in token]
             cells[current] = (ports, [])
@@ -439,13 +363,13 @@ def wiring_cap(line, pad, where):
     """Value of an extracted capacitor from the pad to any other node, else 0."""
     tokens = line.split()
     if len(tokens) < 4:
-        raise HandError(f"{where}: cannot read '{line}'")
+        raise BenchError(f"{where}: cannot read '{line}'")
     nodes = {tokens[1].lower(), tokens[2].lower()}
     if pad not in nodes or len(nodes) == 1:
         return 0.0
     value = spice_number(tokens[3], where)
     if value < 0:
-        raise HandError(f"{where}: a negative capacitor {tokens[3]}")
+        raise BenchError(f"{where}: a negative capacitor {tokens[3]}")
     return value
 
 
@@ -454,12 +378,12 @@ def device_with_nodes(line, where):
     if letter == "r":
         return None
     if letter not in "xmd":
-        raise HandError(f"{where}: cannot use '{line}'")
+        raise BenchError(f"{where}: cannot use '{line}'")
     flat = re.sub(r"\s*=\s*", "=", line)
     tokens = flat.split()
     plain = [token for token in tokens[1:] if "=" not in token]
     if not plain:
-        raise HandError(f"{where}: cannot read '{line}'")
+        raise BenchError(f"{where}: cannot read '{line}'")
     model = plain[-1].lower()
     nodes = [node.lower() for node in plain[:-1]]
     params = read_pairs(" ".join(token for token in tokens if "=" in token), where)
@@ -476,12 +400,12 @@ def device_of(line, where):
 
 def pad_terminal(nodes, pad, where):
     if len(nodes) != 4:
-        raise HandError(f"{where}: a MOS needs four nodes, not {len(nodes)}")
+        raise BenchError(f"{where}: a MOS needs four nodes, not {len(nodes)}")
     drain, gate, source, bulk = nodes
     if pad in (gate, bulk):
-        raise HandError(f"{where}: PAD on the gate or bulk is beyond this hand calculation")
+        raise BenchError(f"{where}: PAD on the gate or bulk is beyond this hand calculation")
     if drain == pad and source == pad:
-        raise HandError(f"{where}: both drain and source are on PAD")
+        raise BenchError(f"{where}: both drain and source are on PAD")
     if drain == pad:
         return "drain"
     if source == pad:
@@ -492,7 +416,7 @@ def pad_terminal(nodes, pad, where):
 def finger_cap(kit, ports, lines, temp_c, path, cell):
     """(device, wiring) capacitance at the cell's PAD port, with every other node at AC ground."""
     if "pad" not in ports:
-        raise HandError(f"{path}: {cell} has no PAD port")
+        raise BenchError(f"{path}: {cell} has no PAD port")
     pad = "pad"
     total = 0.0
     wiring = 0.0
@@ -514,16 +438,16 @@ def finger_cap(kit, ports, lines, temp_c, path, cell):
                 continue
             total += mos_cap(kit, model, params, terminal, temp_c, where)
         else:
-            raise HandError(f"{where}: {model} is beyond this hand calculation")
+            raise BenchError(f"{where}: {model} is beyond this hand calculation")
         devices += 1
     if devices == 0:
-        raise HandError(f"{path}: {cell} holds no device on PAD")
+        raise BenchError(f"{path}: {cell} holds no device on PAD")
     return total, wiring
 
 
 def pad_junctions(netlists, cells, root=None):
     """{cell: (area, perimeter)} of the MOS terminals on PAD, summed over the cell's devices."""
-    kit = Kit(root if root is not None else os.environ.get("PDK_ROOT"), "tt")
+    kit = Kit(root, "tt")
     found = {}
     for path in netlists:
         for name, (ports, lines) in read_cells(path).items():
@@ -531,7 +455,7 @@ def pad_junctions(netlists, cells, root=None):
     sums = {}
     for cell in cells:
         if cell not in found:
-            raise HandError(f"no netlist holds {cell}")
+            raise BenchError(f"no netlist holds {cell}")
         path, lines = found[cell]
         area = perimeter = 0.0
         for number, line in lines:
@@ -547,14 +471,16 @@ def pad_junctions(netlists, cells, root=None):
                 area += part[0]
                 perimeter += part[1]
         if not area > 0:
-            raise HandError(f"{path}: {cell} has no MOS junction on PAD")
+            raise BenchError(f"{path}: {cell} has no MOS junction on PAD")
+        if not perimeter > 0:
+            raise BenchError(f"{path}: the MOS junction of {cell} on PAD has a perimeter of {perimeter:g} m")
         sums[cell] = (area, perimeter)
     return sums
 
 
 def hand_parts(netlists, process, temp_c, root=None):
     """{cell: (device, wiring)} in farads."""
-    kit = Kit(root if root is not None else os.environ.get("PDK_ROOT"), process)
+    kit = Kit(root, process)
     cells = {}
     for path in netlists:
         for name, (ports, lines) in read_cells(path).items():
@@ -562,7 +488,7 @@ def hand_parts(netlists, process, temp_c, root=None):
     parts = {}
     for cell in CELLS:
         if cell not in cells:
-            raise HandError(f"no netlist holds {cell}")
+            raise BenchError(f"no netlist holds {cell}")
         path, ports, lines = cells[cell]
         parts[cell] = finger_cap(kit, ports, lines, temp_c, path, cell)
     return parts
@@ -585,7 +511,7 @@ def main(argv=None):
 
     try:
         caps = hand_caps(args.netlists, args.process, float(args.temp))
-    except HandError as error:
+    except BenchError as error:
         print(f"finger_hand: {error}", file=sys.stderr)
         return 1
     for cell, cap in caps.items():

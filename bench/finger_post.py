@@ -1,78 +1,37 @@
 #!/usr/bin/env python3
 # Finger bench figures
 
-import math
 import os
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from finger_hand import CELLS, HandError, hand_parts, pad_junctions  # noqa: E402
+from bench_figures import BenchError, flowing, positive, read_figures  # noqa: E402
+from finger_hand import CELLS, hand_parts, pad_junctions  # noqa: E402
 
 SCHEMATICS = Path(__file__).resolve().parents[1] / "cells"
 MULTI_FINGER = ("bc_pad_clamp", "bc_vdd_pad_clamp", "bc_up_diode_x24")
 
 DOWN = ("bc_down_diode_s", "bc_down_diode_l")
 UP = ("bc_up_diode_s", "bc_up_diode_l")
-FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
-
-
-def read_figures(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise HandError(f"cannot read the deck's output {path}: {error.strerror}") from None
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1).lower()] = match.group(2)
-    return figures
-
-
-def figure(figures, name):
-    if name not in figures:
-        raise HandError(f"the deck printed no {name}")
-    try:
-        value = float(figures[name])
-    except ValueError:
-        raise HandError(f"the deck's {name} is '{figures[name]}', not a number") from None
-    if not math.isfinite(value):
-        raise HandError(f"the deck's {name} is {value}")
-    return value
-
-
-def leakage(figures, name):
-    value = figure(figures, name)
-    if value < 0:
-        raise HandError(f"{name} is {value:g}, so the current flows the wrong way and the bench is wrong")
-    return value
-
-
-def capacitance(figures, name):
-    value = figure(figures, name)
-    if value <= 0:
-        raise HandError(f"{name} is {value:g}, and only a positive capacitance can be compared")
-    return value
 
 
 def results(figures, hand, drawn=None, junctions=None):
     lines = []
 
     # take the worst leakage of each kind
-    down = max(leakage(figures, f"{cell}_leak_na") for cell in DOWN)
-    up = max(leakage(figures, f"{cell}_leak_na_per_um") for cell in UP)
+    down = max(flowing(figures, f"{cell}_leak_na") for cell in DOWN)
+    up = max(flowing(figures, f"{cell}_leak_na_per_um") for cell in UP)
     lines.append(f"down_diode_leak_na = {down:.6g}")
     lines.append(f"up_diode_leak_na_per_um = {up:.6g}")
 
     # compare simulated with hand capacitance
     for cell in CELLS:
-        simulated = capacitance(figures, f"{cell}_cap_ff")
+        simulated = positive(figures, f"{cell}_cap_ff")
         device, wiring = (part * 1e15 for part in hand[cell])
         expected = device + wiring
         if not device > 0:
-            raise HandError(f"the hand calculation gives {device:g} fF of device for {cell}")
+            raise BenchError(f"the hand calculation gives {device:g} fF of device for {cell}")
         lines.append(f"{cell}_wiring_ff = {wiring:.6g}")
         lines.append(f"{cell}_hand_ff = {expected:.6g}")
         lines.append(f"{cell}_cap_ratio = {simulated / expected:.6g}")
@@ -92,7 +51,7 @@ def main():
         missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS", "SIGNOFF_TEMP")
                    if not os.environ.get(name)]
         if missing:
-            raise HandError(f"{', '.join(missing)} not set")
+            raise BenchError(f"{', '.join(missing)} not set")
         run_dir = Path(os.environ["SIGNOFF_DIR"])
         process = os.environ["SIGNOFF_PROCESS"]
         temp_c = float(os.environ["SIGNOFF_TEMP"])
@@ -103,7 +62,7 @@ def main():
         drawn = pad_junctions([SCHEMATICS / f"{cell}.spice" for cell in MULTI_FINGER], MULTI_FINGER)
         junctions = pad_junctions([Path(os.environ["SIGNOFF_NETLIST"])], MULTI_FINGER)
         lines = results(figures, hand, drawn, junctions)
-    except (HandError, ValueError) as error:
+    except (BenchError, ValueError) as error:
         print(f"finger_post: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

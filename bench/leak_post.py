@@ -6,7 +6,7 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from bench_figures import BenchError, not_negative, positive, post_main, worst  # noqa: E402
+from bench_figures import BenchError, flowing, positive, post_main, worst  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "buslessclamp.limits.toml"
@@ -28,9 +28,9 @@ def vdd_limit_ua(path=LIMITS):
 
 
 def results(figures, limit_ua):
-    total = not_negative(figures, "vdd_ua")
-    rail = not_negative(figures, "rail_vdd_ua")
-    pads = {pad: not_negative(figures, f"{pad}_vdd_ua") for pad in PADS}
+    total = flowing(figures, "vdd_ua")
+    rail = flowing(figures, "rail_vdd_ua")
+    pads = {pad: flowing(figures, f"{pad}_vdd_ua") for pad in PADS}
     replica = positive(figures, "replica_ua")
 
     # check that the metered branches carry the whole supply current
@@ -44,7 +44,7 @@ def results(figures, limit_ua):
     print(f"leak_post: worse pad {pad}, {pad_ua:.4g} uA", file=sys.stderr)
 
     # take the larger PADP leakage of its two states
-    leakage = {state: not_negative(figures, f"pad_{state}_na") for state in PAD_STATES}
+    leakage = {state: flowing(figures, f"pad_{state}_na") for state in PAD_STATES}
     state, pad_na = worst(leakage)
     print(f"leak_post: PADP leaks more at {PAD_STATES[state]}, {pad_na:.4g} nA", file=sys.stderr)
 

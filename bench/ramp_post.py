@@ -7,7 +7,8 @@ from pathlib import Path
 BENCH = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCH))
 sys.path.insert(0, str(BENCH.parent / "study" / "sizing"))
-from bench_figures import BenchError, figure, finished, not_negative, positive, post_main, worst  # noqa: E402
+from bench_figures import BenchError, figure, finished, flowing, not_negative, positive, post_main, worst  # noqa: E402
+from kit_files import models_folder  # noqa: E402
 from trigger import ModelError, trigger_hand  # noqa: E402
 
 # trigger pieces of the rail clamp's schematic, in series and in parallel
@@ -19,6 +20,7 @@ PLATE_SIDE_UM = 36.5
 # runs of each ramp and the clamps on TRIG, as the deck names them
 PAD_STATES = {"low": "at 0 V", "follow": "following VDD"}
 CLAMPS = ("rail_clamp", "padp_clamp", "padn_clamp", "padp_vdd_clamp", "padn_vdd_clamp")
+PAD_CLAMPS = CLAMPS[1:]
 
 
 def trigger_rc(environment, folder=None):
@@ -26,7 +28,7 @@ def trigger_rc(environment, folder=None):
     setting = {"res": f"res_{environment['SIGNOFF_RES']}", "cap": f"cap_{environment['SIGNOFF_CAP']}",
                "temp": float(environment["SIGNOFF_TEMP"])}
     try:
-        bar, plate = trigger_hand(setting, BAR_LENGTH_UM, PLATE_SIDE_UM, folder)
+        bar, plate = trigger_hand(setting, BAR_LENGTH_UM, PLATE_SIDE_UM, folder or models_folder())
     except ModelError as error:
         raise BenchError(f"trigger hand calculation: {error}") from None
     return RESISTOR_BARS * bar, CAPACITOR_PLATES * plate
@@ -41,10 +43,16 @@ def results(figures, resistance, capacitance):
         for state in PAD_STATES:
             run = f"{speed}{state}_"
             finished(figures, "us", run)
-            for name in CLAMPS + ("rail_vdd",):
+
+            # check each clamp's peak
+            # In each pad state one kind of pad clamp has no voltage across it, so its
+            # peak can be exactly 0. The rail clamp always has VDD across it.
+            for name in PAD_CLAMPS:
                 not_negative(figures, f"{run}{name}_ua")
+            for name in ("rail_clamp", "rail_vdd"):
+                flowing(figures, f"{run}{name}_ua")
             positive(figures, f"{run}trig_peak_v")
-            peaks[state] = not_negative(figures, f"{run}clamp_ua")
+            peaks[state] = flowing(figures, f"{run}clamp_ua")
         state, peak = worst(peaks)
         clamps = ", ".join(f"{name} {figure(figures, f'{speed}{state}_{name}_ua'):.4g}" for name in CLAMPS)
         print(f"ramp_post: {speed}clamp_ua {peak:.4g} uA with the pads {PAD_STATES[state]} ({clamps})",

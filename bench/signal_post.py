@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from bench_figures import finished, not_negative, positive, post_main, worst  # noqa: E402
+from bench_figures import figure, finished, flowing, positive, post_main, worst  # noqa: E402
 
 # clamps on PADP, as the deck names them
 CLAMPS = {"local": "local clamp", "vdd_pad": "VDD-to-pad clamp"}
@@ -13,16 +13,20 @@ CLAMPS = {"local": "local clamp", "vdd_pad": "VDD-to-pad clamp"}
 
 def results(figures):
     finished(figures, "ns")
-    not_negative(figures, "trig_peak_v")
+    positive(figures, "trig_peak_v")
 
-    # take the clamp with the larger channel peak
-    peaks = {clamp: not_negative(figures, f"{clamp}_clamp_ua") for clamp in CLAMPS}
+    # check both clamps and take the one with the larger channel peak
+    peaks = {}
+    for clamp in CLAMPS:
+        peaks[clamp] = flowing(figures, f"{clamp}_clamp_ua")
+        positive(figures, f"{clamp}_peak_ns")
+        flowing(figures, f"{clamp}_dc_ua")
     clamp, peak = worst(peaks)
     print(f"signal_post: the {CLAMPS[clamp]} peaks higher, {peak:.4g} uA "
-          f"at {not_negative(figures, f'{clamp}_peak_ns'):.4g} ns", file=sys.stderr)
+          f"at {figure(figures, f'{clamp}_peak_ns'):.4g} ns", file=sys.stderr)
 
     # compare its peak with the DC current at the same voltages
-    direct = positive(figures, f"{clamp}_dc_ua")
+    direct = figure(figures, f"{clamp}_dc_ua")
     print(f"signal_post: DC current at the peak's voltages {direct:.4g} uA", file=sys.stderr)
 
     return [f"clamp_ua = {peak:.6g}",

@@ -10,9 +10,8 @@ sys.path.insert(0, str(ROOT / "study" / "sizing"))
 sys.path.insert(0, str(ROOT / "bench"))
 from bench_figures import BenchError, positive, read_figures  # noqa: E402
 from cmim_hand import hand_parts  # noqa: E402
-from finger_hand import HandError  # noqa: E402
-from finger_post import capacitance  # noqa: E402
-from trigger import ModelError, models_folder, section_parameter, trigger_resistance  # noqa: E402
+from kit_files import corner_value, models_folder  # noqa: E402
+from trigger import trigger_resistance  # noqa: E402
 
 RPPD_BARS = 10
 RPPD_BAR_LENGTH_UM = 31.97
@@ -30,12 +29,11 @@ def rppd_section(res):
 
 def rppd_hand_kohm(res, temp_c, folder=None):
     """The trigger resistor by hand: every bar with its own two heads."""
-    folder = folder or models_folder()
-    try:
-        text = (folder / "cornerRES.lib").read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read the kit's cornerRES.lib: {error.strerror}") from None
-    sheet = section_parameter(text, rppd_section(res), "rsh_rppd")
+    path = (folder or models_folder()) / "cornerRES.lib"
+    section = rppd_section(res)
+    sheet = corner_value(path, section, "rsh_rppd")
+    if not sheet > 0:
+        raise BenchError(f"{path}: rsh_rppd is {sheet:g} ohm in section {section}, and a sheet resistance is positive")
     return RPPD_BARS * trigger_resistance(sheet, RPPD_BAR_LENGTH_UM, temp_c) / 1e3
 
 
@@ -45,10 +43,10 @@ def rppd_results(figures, hand_kohm):
 
 
 def cmim_results(figures, device, wiring):
-    simulated = capacitance(figures, "cmim_cap_ff")
+    simulated = positive(figures, "cmim_cap_ff")
     device_ff, wiring_ff = device * 1e15, wiring * 1e15
     if not device_ff > 0:
-        raise HandError(f"the hand calculation gives {device_ff:g} fF of MIM")
+        raise BenchError(f"the hand calculation gives {device_ff:g} fF of MIM")
     expected = device_ff + wiring_ff
     return [
         f"cmim_wiring_ff = {wiring_ff:.6g}",
@@ -73,7 +71,7 @@ def main():
         lines = rppd_results(figures, rppd_hand_kohm(res, temp_c))
         device, wiring = hand_parts(Path(os.environ["SIGNOFF_NETLIST"]), cap)
         lines += cmim_results(figures, device, wiring)
-    except (BenchError, HandError, ModelError, ValueError) as error:
+    except (BenchError, ValueError) as error:
         print(f"trigger_post: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

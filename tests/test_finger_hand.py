@@ -14,7 +14,9 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 import finger_hand  # noqa: E402
 import finger_post  # noqa: E402
-from finger_hand import HandError, hand_caps  # noqa: E402
+from bench_figures import BenchError  # noqa: E402
+from finger_hand import hand_caps  # noqa: E402
+from kit_files import MODEL_FOLDER  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "finger"
 EXTRACTED = CASES / "extracted_up_s.spice"
@@ -102,10 +104,10 @@ def nmos_by_hand(width, fingers, area, perimeter):
 
 
 def kit_copy(tmp_path):
-    folder = tmp_path / finger_hand.MODEL_FOLDER
+    folder = tmp_path / MODEL_FOLDER
     folder.mkdir(parents=True)
     for name in KIT_FILES:
-        shutil.copy(Path(PDK_ROOT) / finger_hand.MODEL_FOLDER / name, folder / name)
+        shutil.copy(Path(PDK_ROOT) / MODEL_FOLDER / name, folder / name)
     return folder
 
 
@@ -146,10 +148,6 @@ def run_script(script, env_changes, *args):
 
 
 # check against the typed model numbers
-
-def test_pdk_root_is_set():
-    assert PDK_ROOT, "PDK_ROOT must point at the kit"
-
 
 def test_dantenna_at_tnom():
     caps = hand_caps([NETLIST], "tt", 27.0)
@@ -220,61 +218,85 @@ def test_missing_pad_area_fails(tmp_path, old, name):
     text = NETLIST.read_text()
     assert text.count(old) == 1
     netlist.write_text(text.replace(old, ""))
-    with pytest.raises(HandError, match=f"no {name} for the"):
+    with pytest.raises(BenchError, match=f"no {name} for the"):
         hand_caps([netlist], "tt", 25.0)
 
 
 def test_drain_area_without_source_area_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(NETLIST.read_text().replace(" as=11p", ""))
-    with pytest.raises(HandError, match="as is 0 or missing"):
+    with pytest.raises(BenchError, match="as is 0 or missing"):
         hand_caps([netlist], "tt", 25.0)
 
 
 def test_pad_on_the_gate_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(NETLIST.read_text().replace("XM1 PAD TRIG VSS VSS", "XM1 VSS PAD VSS VSS"))
-    with pytest.raises(HandError, match="gate or bulk"):
+    with pytest.raises(BenchError, match="gate or bulk"):
         hand_caps([netlist], "tt", 25.0)
 
 
 # check the limits that the post script judges
 
-def test_post_passes_good_figures():
-    figures = lines_to_dict(finger_post.results(good_figures(), good_hand()))
-    assert figures["bc_up_diode_l_cap_ratio"] == pytest.approx(1.0)
-
-
-def test_leakage_of_zero_passes():
+def test_post_gives_simulated_over_hand():
     figures = good_figures()
-    figures["bc_down_diode_s_leak_na"] = "0"
-    finger_post.results(figures, good_hand())
+    hand = {}
+    for index, cell in enumerate(finger_hand.CELLS):
+        figures[f"{cell}_cap_ff"] = f"{4.2 + 0.1 * index:g}"
+        hand[cell] = (3.5e-15, 0.5e-15)
+    result = lines_to_dict(finger_post.results(figures, hand))
+    print(result)
+    for index, cell in enumerate(finger_hand.CELLS):
+        assert result[f"{cell}_hand_ff"] == pytest.approx(4.0)
+        assert result[f"{cell}_wiring_ff"] == pytest.approx(0.5)
+        assert result[f"{cell}_cap_ratio"] == pytest.approx((4.2 + 0.1 * index) / 4.0, rel=1e-6)
+    assert result["bc_down_diode_s_cap_ratio"] == pytest.approx(1.05, rel=1e-6)
 
 
-def test_negative_leakage_fails():
+LEAKAGES = ("bc_down_diode_s_leak_na", "bc_down_diode_l_leak_na",
+            "bc_up_diode_s_leak_na_per_um", "bc_up_diode_l_leak_na_per_um")
+
+
+@pytest.mark.parametrize("name", LEAKAGES)
+@pytest.mark.parametrize("value, shown", [("0", "is 0,"), ("-1e-9", "wrong way"), ("nan", "is nan"), ("inf", "is inf")])
+def test_leakage_that_is_not_positive_fails(name, value, shown):
     figures = good_figures()
-    figures["bc_up_diode_l_leak_na_per_um"] = "-1e-9"
-    with pytest.raises(HandError, match="wrong way"):
+    figures[name] = value
+    with pytest.raises(BenchError, match=name) as failure:
         finger_post.results(figures, good_hand())
+    print(failure.value)
+    assert shown in str(failure.value)
+
+
+def test_small_leakage_passes():
+    figures = good_figures()
+    for name in LEAKAGES:
+        figures[name] = "1e-12"
+    result = lines_to_dict(finger_post.results(figures, good_hand()))
+    assert result["down_diode_leak_na"] == 1e-12
+    assert result["up_diode_leak_na_per_um"] == 1e-12
 
 
 def test_small_capacitance_passes():
     figures = good_figures()
     figures["bc_down_diode_l_cap_ff"] = "1e-9"
-    finger_post.results(figures, good_hand())
+    result = lines_to_dict(finger_post.results(figures, good_hand()))
+    assert result["bc_down_diode_l_cap_ratio"] == pytest.approx(2.5e-10, rel=1e-6)
 
 
-def test_zero_capacitance_fails():
+@pytest.mark.parametrize("value", ["0", "-4.0", "nan", "inf"])
+def test_capacitance_that_is_not_positive_fails(value):
     figures = good_figures()
-    figures["bc_down_diode_l_cap_ff"] = "0"
-    with pytest.raises(HandError, match="positive"):
+    figures["bc_down_diode_l_cap_ff"] = value
+    with pytest.raises(BenchError, match="bc_down_diode_l_cap_ff") as failure:
         finger_post.results(figures, good_hand())
+    print(failure.value)
 
 
 def test_zero_hand_capacitance_fails():
     hand = good_hand()
     hand["bc_up_diode_s"] = (0.0, 1.0e-15)
-    with pytest.raises(HandError, match="hand calculation"):
+    with pytest.raises(BenchError, match="hand calculation"):
         finger_post.results(good_figures(), hand)
 
 
@@ -301,14 +323,14 @@ def test_greater_up_leakage_is_taken(small, large):
 def test_missing_diode_file(tmp_path):
     folder = kit_copy(tmp_path)
     (folder / "diodes.lib").unlink()
-    with pytest.raises(HandError, match="diodes.lib"):
+    with pytest.raises(BenchError, match="diodes.lib"):
         hand_caps([NETLIST], "tt", 25.0, root=str(tmp_path))
 
 
 def test_missing_corner_file(tmp_path):
     folder = kit_copy(tmp_path)
     (folder / "cornerMOSlv.lib").unlink()
-    with pytest.raises(HandError, match="cornerMOSlv.lib"):
+    with pytest.raises(BenchError, match="cornerMOSlv.lib"):
         hand_caps([NETLIST], "tt", 25.0, root=str(tmp_path))
 
 
@@ -320,21 +342,21 @@ def test_unknown_kit_fails():
 
 
 def test_unknown_process_fails():
-    with pytest.raises(HandError, match="mos_xx"):
+    with pytest.raises(BenchError, match="mos_xx"):
         hand_caps([NETLIST], "xx", 25.0)
 
 
 def test_garbled_diode_line(tmp_path):
     folder = kit_copy(tmp_path)
     replace_once(folder / "diodes.lib", "cj0=9.371E-016", "cj0 9.371E-016")
-    with pytest.raises(HandError, match="diodes.lib:19"):
+    with pytest.raises(BenchError, match="diodes.lib:19"):
         hand_caps([NETLIST], "tt", 25.0, root=str(tmp_path))
 
 
 def test_garbled_diode_number(tmp_path):
     folder = kit_copy(tmp_path)
     replace_once(folder / "diodes.lib", "cj=1.821E-017", "cj=1.82lE-017")
-    with pytest.raises(HandError, match="not a number"):
+    with pytest.raises(BenchError, match="not a number"):
         hand_caps([NETLIST], "tt", 25.0, root=str(tmp_path))
 
 
@@ -345,7 +367,7 @@ def test_garbled_pmos_expression(tmp_path):
     end = text.index(".model", start + 1)
     block = text[start:end].replace("'0.00086306*sg13g2_lv_pmos_cjorbot'", "'0.00086306*/sg13g2_lv_pmos_cjorbot'")
     (folder / "sg13g2_moslv_parm.lib").write_text(text[:start] + block + text[end:])
-    with pytest.raises(HandError, match="expression"):
+    with pytest.raises(BenchError, match="expression"):
         hand_caps([NETLIST], "tt", 25.0, root=str(tmp_path))
 
 
@@ -357,7 +379,7 @@ def test_missing_pmos_parameter(tmp_path):
     block = text[start:end].replace("cjorsti       =  '3.1915e-11*sg13g2_lv_pmos_cjorsti'", "")
     assert block != text[start:end]
     (folder / "sg13g2_moslv_parm.lib").write_text(text[:start] + block + text[end:])
-    with pytest.raises(HandError, match="no parameter cjorsti"):
+    with pytest.raises(BenchError, match="no parameter cjorsti"):
         hand_caps([NETLIST], "tt", 25.0, root=str(tmp_path))
 
 
@@ -369,21 +391,21 @@ def test_missing_nmos_parameter(tmp_path):
     block = text[start:end].replace("cjorgat       =  '3e-11*sg13g2_lv_nmos_cjorgat'", "")
     assert block != text[start:end]
     (folder / "sg13g2_moslv_parm.lib").write_text(text[:start] + block + text[end:])
-    with pytest.raises(HandError, match="sg13g2_moslv_parm.lib:.*no parameter cjorgat"):
+    with pytest.raises(BenchError, match="sg13g2_moslv_parm.lib:.*no parameter cjorgat"):
         hand_caps([NETLIST], "tt", 25.0, root=str(tmp_path))
 
 
 def test_unknown_device_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(NETLIST.read_text().replace("dantenna w=2u l=8u", "dpantenna w=2u l=8u"))
-    with pytest.raises(HandError, match="dpantenna"):
+    with pytest.raises(BenchError, match="dpantenna"):
         hand_caps([netlist], "tt", 25.0)
 
 
 def test_missing_cell_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(NETLIST.read_text().replace("bc_up_diode_l", "bc_other"))
-    with pytest.raises(HandError, match="bc_up_diode_l"):
+    with pytest.raises(BenchError, match="bc_up_diode_l"):
         hand_caps([netlist], "tt", 25.0)
 
 
@@ -431,6 +453,17 @@ def test_post_with_missing_figure(tmp_path):
     assert "bc_down_diode_s_leak_na" in result.stderr
 
 
+@pytest.mark.parametrize("change, shown", [({"PDK_ROOT": None}, "PDK_ROOT is not set"),
+                                           ({"PDK_ROOT": "/nonexistent/nokit"}, "/nonexistent/nokit/ihp-sg13g2")])
+def test_post_without_the_kit(tmp_path, change, shown):
+    shutil.copy(DECK_OUTPUT, tmp_path / "run.log")
+    result = run_script("finger_post.py", post_env(tmp_path) | change)
+    print(result.stderr)
+    assert result.returncode == 1
+    assert shown in result.stderr
+    assert "Traceback" not in result.stderr
+
+
 def test_post_without_environment(tmp_path):
     shutil.copy(DECK_OUTPUT, tmp_path / "run.log")
     result = run_script("finger_post.py", {"SIGNOFF_TEMP": None, "SIGNOFF_DIR": str(tmp_path)})
@@ -460,7 +493,7 @@ def test_garbled_wiring_capacitor_fails(tmp_path):
     netlist = tmp_path / "garbled.spice"
     netlist.write_text(NETLIST.read_text().replace(
         "XD1 VSS PAD dantenna w=2u l=2u", "XD1 VSS PAD dantenna w=2u l=2u\nCw0 PAD VSS lots"))
-    with pytest.raises(HandError, match="not a number"):
+    with pytest.raises(BenchError, match="not a number"):
         finger_hand.hand_parts([netlist], "tt", 25.0)
 
 
@@ -497,7 +530,14 @@ def test_a_cell_without_a_mos_on_pad_or_missing_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt bc_pad_clamp PAD TRIG VSS\nXM1 VSS TRIG VSS VSS sg13_lv_nmos w=50u l=0.13u ng=5\n"
                        ".ends bc_pad_clamp\n")
-    with pytest.raises(HandError, match="no MOS junction on PAD"):
+    with pytest.raises(BenchError, match="no MOS junction on PAD"):
         finger_hand.pad_junctions([netlist], ["bc_pad_clamp"])
-    with pytest.raises(HandError, match="no netlist holds"):
+    with pytest.raises(BenchError, match="no netlist holds"):
         finger_hand.pad_junctions([netlist], ["bc_up_diode_x24"])
+
+
+def test_a_junction_without_perimeter_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST.read_text().replace("ad=22.8p pd=129.12u", "ad=22.8p pd=0"))
+    with pytest.raises(BenchError, match="bc_up_diode_x24 on PAD has a perimeter of 0 m"):
+        finger_hand.pad_junctions([netlist], MULTI)

@@ -49,6 +49,21 @@ def edge_figures():
     return {"stop_ns": "100", "end_ns": "100", "source_peak_a": "0.319", "edge_s": "1.15e-09"}
 
 
+def scaled(figures, names, factor):
+    return figures | {name: f"{float(figures[name]) * factor:.9g}" for name in names}
+
+
+# figures of each bench that can be neither 0 nor negative
+LEAK_CURRENTS = ("vdd_ua", "rail_vdd_ua", "padp_vdd_ua", "padn_vdd_ua", "replica_ua", "pad_low_na", "pad_high_na")
+SIGNAL_POSITIVE = ("stop_ns", "end_ns", "trig_peak_v", "local_clamp_ua", "vdd_pad_clamp_ua", "local_peak_ns",
+                   "vdd_pad_peak_ns", "local_dc_ua", "vdd_pad_dc_ua")
+EDGE_POSITIVE = ("stop_ns", "end_ns", "source_peak_a", "edge_s")
+RAMP_RUNS = ("low_", "follow_", "fast_low_", "fast_follow_")
+RAMP_POSITIVE = tuple(f"{run}{name}" for run in RAMP_RUNS
+                      for name in ("stop_us", "end_us", "rail_clamp_ua", "rail_vdd_ua", "trig_peak_v", "clamp_ua")
+                      ) + ("low_slope_v_per_us",)
+
+
 def lines_to_dict(lines):
     return {name.strip(): float(value) for name, value in (line.split("=") for line in lines)}
 
@@ -68,7 +83,9 @@ def within(row, value):
 def run_post(script, tmp_path, log_text, **changes):
     (tmp_path / "run.log").write_text(log_text)
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_PROCESS="tt", **TT)
-    env |= changes
+    env |= {name: value for name, value in changes.items() if value is not None}
+    for name in [name for name, value in changes.items() if value is None]:
+        env.pop(name, None)
     result = subprocess.run([sys.executable, str(ROOT / "bench" / script)], cwd=ROOT, env=env,
                             capture_output=True, text=True)
     print(result.stdout, result.stderr)
@@ -166,17 +183,6 @@ def test_pad_just_past_the_row_misses_it():
     assert not within(row, pad_na)
 
 
-def test_unmetered_branch_fails():
-    figures = leak_figures() | {"vdd_ua": f"{2.1 * (1 + 1.01 * leak_post.SUM_TOLERANCE):.9g}"}
-    with pytest.raises(BenchError, match="no meter"):
-        leak_post.results(figures, 10.0)
-
-
-def test_metered_branches_within_tolerance_pass():
-    figures = leak_figures() | {"vdd_ua": f"{2.1 * (1 + 0.99 * leak_post.SUM_TOLERANCE):.9g}"}
-    leak_post.results(figures, 10.0)
-
-
 def test_negative_rail_current_fails():
     figures = leak_figures() | {"rail_vdd_ua": "-1.8", "vdd_ua": "-1.5"}
     with pytest.raises(BenchError, match="wrong way"):
@@ -184,8 +190,25 @@ def test_negative_rail_current_fails():
 
 
 def test_zero_replica_fails():
-    with pytest.raises(BenchError, match="positive"):
+    with pytest.raises(BenchError, match="replica_ua is 0"):
         leak_post.results(leak_figures() | {"replica_ua": "0"}, 10.0)
+
+
+@pytest.mark.parametrize("name", LEAK_CURRENTS)
+@pytest.mark.parametrize("value", ["0", "-1e-3", "nan", "inf"])
+def test_leak_current_that_is_not_positive_fails(name, value):
+    with pytest.raises(BenchError, match=f"{name} is") as failure:
+        leak_post.results(leak_figures() | {name: value}, 10.0)
+    print(failure.value)
+
+
+def test_small_leak_currents_pass():
+    figures = lines_to_dict(leak_post.results(scaled(leak_figures(), LEAK_CURRENTS, 1e-9), 10.0))
+    print(figures)
+    assert figures["pad_na"] == pytest.approx(246e-9)
+    assert figures["pad_vdd_ua"] == pytest.approx(0.15e-9)
+    assert figures["rail_share"] == pytest.approx(0.18e-9)
+    assert figures["rail_ratio"] == pytest.approx(1.8 / 1.75, rel=1e-5)
 
 
 def test_missing_pad_fails():
@@ -211,15 +234,28 @@ def test_unusable_limit_fails(tmp_path, text):
         leak_post.vdd_limit_ua(limits)
 
 
-def test_rail_just_past_the_row_has_share_over_one():
-    figures = leak_figures() | {"rail_vdd_ua": "10.01", "vdd_ua": "10.31", "replica_ua": "9.9"}
-    assert lines_to_dict(leak_post.results(figures, 10.0))["rail_share"] > 1
+@pytest.mark.parametrize("factor, over", [(1 + 1e-4, True), (1 - 1e-4, False)])
+def test_rail_share_against_the_locked_limit(tmp_path, factor, over):
+    rail = rows()["leak_vdd"]["max"] * factor
+    figures = leak_figures() | {"rail_vdd_ua": f"{rail:.9g}", "vdd_ua": f"{rail + 0.3:.9g}", "replica_ua": "9.9"}
+    result = run_post("leak_post.py", tmp_path, as_log(figures))
+    assert result.returncode == 0
+    share = lines_to_dict(result.stdout.splitlines())["rail_share"]
+    assert share == pytest.approx(factor, rel=1e-6)
+    assert (share > 1) == over
 
 
 def test_leak_post_runs(tmp_path):
     result = run_post("leak_post.py", tmp_path, as_log(leak_figures()))
     assert result.returncode == 0
     assert "rail_ratio = " in result.stdout
+
+
+def test_leak_post_with_zero_currents_fails(tmp_path):
+    result = run_post("leak_post.py", tmp_path, as_log(leak_figures() | {name: "0" for name in LEAK_CURRENTS}))
+    assert result.returncode == 1
+    assert "vdd_ua is 0" in result.stderr
+    assert result.stdout == ""
 
 
 def test_leak_post_fails_loudly(tmp_path):
@@ -282,6 +318,37 @@ def test_negative_clamp_current_fails():
         ramp_post.results(ramp_figures() | {"low_clamp_ua": "-0.4"}, 160e3, 4e-12)
 
 
+@pytest.mark.parametrize("name", RAMP_POSITIVE)
+@pytest.mark.parametrize("value", ["0", "-1e-3", "nan", "inf"])
+def test_ramp_figure_that_is_not_positive_fails(name, value):
+    with pytest.raises(BenchError) as failure:
+        ramp_post.results(ramp_figures() | {name: value}, 160e3, 4e-12)
+    print(failure.value)
+    assert name in str(failure.value) or "stopped at" in str(failure.value)
+
+
+def test_small_ramp_figures_pass():
+    small = [f"{run}{name}" for run in RAMP_RUNS
+             for name in ("rail_clamp_ua", "rail_vdd_ua", "trig_peak_v", "clamp_ua")]
+    figures = lines_to_dict(ramp_post.results(scaled(ramp_figures(), small, 1e-9), 160e3, 4e-12))
+    assert figures["clamp_ua"] == pytest.approx(0.4e-9)
+    assert figures["fast_clamp_ua"] == pytest.approx(0.4e-9)
+    assert figures["trig_ratio"] == pytest.approx(0.091e-9 / (0.132e6 * 160e3 * 4e-12), rel=1e-5)
+
+
+def test_pad_clamp_without_voltage_across_it_passes():
+    pad_clamps = {f"{run}{clamp}_ua": "0" for run in RAMP_RUNS for clamp in ramp_post.PAD_CLAMPS}
+    figures = lines_to_dict(ramp_post.results(ramp_figures() | pad_clamps, 160e3, 4e-12))
+    assert figures["clamp_ua"] == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("clamp", ramp_post.PAD_CLAMPS)
+@pytest.mark.parametrize("value", ["-1e-3", "nan", "inf"])
+def test_pad_clamp_peak_that_is_negative_or_infinite_fails(clamp, value):
+    with pytest.raises(BenchError, match=f"follow_{clamp}_ua"):
+        ramp_post.results(ramp_figures() | {f"follow_{clamp}_ua": value}, 160e3, 4e-12)
+
+
 def test_garbled_ramp_peak_fails():
     with pytest.raises(BenchError, match="not a number"):
         ramp_post.results(ramp_figures() | {"follow_clamp_ua": "$&clamp_ua"}, 160e3, 4e-12)
@@ -314,6 +381,15 @@ def test_ramp_post_runs(tmp_path):
     result = run_post("ramp_post.py", tmp_path, as_log(ramp_figures()))
     assert result.returncode == 0
     assert "trig_ratio = " in result.stdout
+
+
+@pytest.mark.parametrize("pdk_root, shown", [(None, "PDK_ROOT is not set"),
+                                             ("/nonexistent/nokit", "/nonexistent/nokit/ihp-sg13g2")])
+def test_ramp_post_without_the_kit_fails(tmp_path, pdk_root, shown):
+    result = run_post("ramp_post.py", tmp_path, as_log(ramp_figures()), PDK_ROOT=pdk_root)
+    assert result.returncode == 1
+    assert shown in result.stderr
+    assert "Traceback" not in result.stderr
 
 
 def test_ramp_post_fails_loudly(tmp_path):
@@ -364,14 +440,44 @@ def test_stalled_signal_run_fails():
 
 
 def test_zero_dc_current_fails():
-    with pytest.raises(BenchError, match="positive"):
+    with pytest.raises(BenchError, match="local_dc_ua is 0"):
         signal_post.results(signal_figures() | {"local_dc_ua": "0"})
+
+
+@pytest.mark.parametrize("name", SIGNAL_POSITIVE)
+@pytest.mark.parametrize("value", ["0", "-1e-3", "nan", "inf"])
+def test_signal_figure_that_is_not_positive_fails(name, value):
+    with pytest.raises(BenchError) as failure:
+        signal_post.results(signal_figures() | {name: value})
+    print(failure.value)
+    assert name in str(failure.value) or "stopped at" in str(failure.value)
+
+
+def test_all_zero_signal_currents_fail():
+    currents = ("local_clamp_ua", "vdd_pad_clamp_ua", "local_dc_ua", "vdd_pad_dc_ua")
+    with pytest.raises(BenchError, match="is 0"):
+        signal_post.results(signal_figures() | {name: "0" for name in currents})
+
+
+def test_small_signal_figures_pass():
+    small = ("trig_peak_v", "local_clamp_ua", "vdd_pad_clamp_ua", "local_dc_ua", "vdd_pad_dc_ua")
+    figures = lines_to_dict(signal_post.results(scaled(signal_figures(), small, 1e-9)))
+    assert figures == {"clamp_ua": pytest.approx(0.67e-9), "clamp_vdd_pad": 0,
+                       "dc_ratio": pytest.approx(0.67 / 0.65, rel=1e-5)}
 
 
 def test_signal_post_runs(tmp_path):
     result = run_post("signal_post.py", tmp_path, as_log(signal_figures()))
     assert result.returncode == 0
     assert "clamp_ua = 0.67" in result.stdout
+
+
+def test_signal_post_with_zero_currents_fails(tmp_path):
+    currents = ("local_clamp_ua", "vdd_pad_clamp_ua", "local_dc_ua", "vdd_pad_dc_ua")
+    result = run_post("signal_post.py", tmp_path, as_log(signal_figures() | {name: "0" for name in currents}))
+    assert result.returncode == 1
+    assert "local_clamp_ua is 0" in result.stderr
+    assert result.stdout == ""
 
 
 def test_signal_post_fails_loudly(tmp_path):
@@ -414,6 +520,30 @@ def test_edge_before_the_zap_fails():
         edge_post.results(edge_figures() | {"edge_s": "-1e-12"})
 
 
+def test_edge_at_the_zap_fails():
+    with pytest.raises(BenchError, match="edge_s is 0 ns"):
+        edge_post.results(edge_figures() | {"edge_s": "0"})
+
+
+@pytest.mark.parametrize("name", EDGE_POSITIVE)
+@pytest.mark.parametrize("value", ["0", "-1e-3", "nan", "inf"])
+def test_edge_figure_that_is_not_positive_fails(name, value):
+    with pytest.raises(BenchError, match=name) as failure:
+        edge_post.results(edge_figures() | {name: value})
+    print(failure.value)
+
+
+def test_small_edge_passes():
+    assert lines_to_dict(edge_post.results(edge_figures() | {"edge_s": "1e-18"})) == {"on_ns": pytest.approx(1e-9)}
+
+
+def test_edge_post_at_the_zap_fails(tmp_path):
+    result = run_post("edge_post.py", tmp_path, as_log(edge_figures() | {"edge_s": "0"}))
+    assert result.returncode == 1
+    assert "edge_s is 0 ns" in result.stderr
+    assert "on_ns" not in result.stdout
+
+
 def test_edge_post_fails_loudly(tmp_path):
     result = run_post("edge_post.py", tmp_path, as_log(edge_figures() | {"edge_s": ""}))
     assert result.returncode == 1
@@ -438,11 +568,33 @@ def test_cross_check_band_catches_a_factor_of_two(name, typical):
     assert not within(row, typical / 2)
 
 
-@pytest.mark.parametrize("name", ["leak_rail_device", "ramp_trig_hand", "signal_dc_check", "leak_vdd", "leak_pad",
-                                  "ramp", "edge", "signal"])
-def test_value_just_past_each_bound_fails(name):
-    row = rows()[name]
-    for bound, step in ((row.get("min"), -1e-6), (row.get("max"), 1e-6)):
-        if bound is not None:
-            assert within(row, bound)
-            assert not within(row, bound + step * max(1.0, abs(bound)))
+# refusal bounds of the post scripts
+
+def end_short_of_stop(bench, shortfall):
+    if bench == "ramp":
+        figures = ramp_figures() | {"fast_follow_end_us": f"{3 * (1 - shortfall):.12g}"}
+        return ramp_post.results(figures, 160e3, 4e-12)
+    return signal_post.results(signal_figures() | {"end_ns": f"{8 * (1 - shortfall):.12g}"})
+
+
+@pytest.mark.parametrize("bench", ["ramp", "signal"])
+def test_run_end_just_short_of_its_stop_fails(bench):
+    with pytest.raises(BenchError, match="point limit"):
+        end_short_of_stop(bench, 2e-6)
+
+
+@pytest.mark.parametrize("bench", ["ramp", "signal"])
+def test_run_end_within_its_stop_tolerance_passes(bench):
+    assert end_short_of_stop(bench, 0.5e-6)
+
+
+@pytest.mark.parametrize("excess, unmetered", [(1.01, True), (0.99, False)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_metered_sum_either_side_of_its_tolerance(excess, unmetered, sign):
+    total = 2.1 * (1 + sign * excess * leak_post.SUM_TOLERANCE)
+    figures = leak_figures() | {"vdd_ua": f"{total:.12g}"}
+    if unmetered:
+        with pytest.raises(BenchError, match="no meter"):
+            leak_post.results(figures, 10.0)
+    else:
+        leak_post.results(figures, 10.0)
