@@ -348,6 +348,14 @@ def test_a_missing_or_garbled_corner_value_fails(tmp_path):
         trigger.trigger_hand(setting, 319.7, 51.6, tmp_path / "nokit")
 
 
+
+def test_an_unset_kit_root_fails_with_a_message(monkeypatch):
+    print("trigger_hand with PDK_ROOT unset")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(trigger.ModelError, match="PDK_ROOT is not set"):
+        trigger.trigger_hand({"res": "res_typ", "cap": "cap_typ", "temp": 27}, 319.7, 51.6)
+
+
 # worst of the binding and stretch rows
 
 CORNERS = list(run.CORNERS)

@@ -1,12 +1,11 @@
 # Trigger RC from the kit's model values
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "bench"))
 from bench_figures import BenchError  # noqa: E402
-from kit_files import corner_value  # noqa: E402
+from kit_files import corner_value, models_folder  # noqa: E402
 
 # geometry and temperature terms of the kit's rppd and cap_cmim (resistors_mod.lib, capacitors_mod.lib):
 # the rppd subcircuit widens the bar by 6 nm (weff) and its r3_cmc model by 6 nm more (xw)
@@ -21,10 +20,6 @@ CMIM_PERIMETER_F_PER_UM = 40e-18
 
 class ModelError(Exception):
     pass
-
-
-def models_folder():
-    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 
 
 def trigger_resistance(sheet_ohm, length_um, temp_c=NOMINAL_C):
@@ -42,8 +37,8 @@ def trigger_capacitance(area_f_per_um2, side_um):
 
 def trigger_hand(setting, length_um, side_um, folder=None):
     """(R, C) of the trigger at one corner from the kit's corner values of rsh_rppd and cap_carea."""
-    folder = folder or models_folder()
     try:
+        folder = folder or models_folder()
         sheet = corner_value(folder / "cornerRES.lib", setting["res"], "rsh_rppd")
         area = corner_value(folder / "cornerCAP.lib", setting["cap"], "cap_carea")
     except BenchError as error:
