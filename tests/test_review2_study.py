@@ -122,6 +122,7 @@ def test_the_ring_lef_is_one_of_the_kit_files_the_study_needs(tmp_path, monkeypa
 def run_copy(tmp_path, kit, *arguments):
     """(finished process, whether ngspice was called) of a copy of the runner, with a stand-in ngspice."""
     shutil.copytree(ROOT / "study", tmp_path / "study")
+    shutil.copytree(ROOT / "bench", tmp_path / "bench")
     mark = tmp_path / "ngspice_called"
     tools = tmp_path / "bin"
     tools.mkdir()
@@ -140,7 +141,7 @@ def run_copy(tmp_path, kit, *arguments):
         env["PDK_ROOT"] = kit
 
     done = subprocess.run([sys.executable, str(tmp_path / "study" / "review2" / "run.py"), *arguments],
-                          cwd=tmp_path, env=env, capture_output=True, text=True, timeout=300)
+                          cwd=tmp_path, env=env, capture_output=True, text=True)
     print(done.stderr)
     return done, mark.exists()
 

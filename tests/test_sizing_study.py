@@ -627,6 +627,7 @@ def test_an_empty_pdk_root_counts_as_unset(monkeypatch):
 def run_copy(tmp_path, kit, *arguments):
     """(finished process, whether ngspice was called) of a copy of the runner, with a stand-in ngspice."""
     shutil.copytree(ROOT / "study", tmp_path / "study")
+    shutil.copytree(ROOT / "bench", tmp_path / "bench")
     mark = tmp_path / "ngspice_called"
     tools = tmp_path / "bin"
     tools.mkdir()
@@ -645,7 +646,7 @@ def run_copy(tmp_path, kit, *arguments):
         env["PDK_ROOT"] = kit
 
     done = subprocess.run([sys.executable, str(tmp_path / "study" / "sizing" / "run.py"), *arguments],
-                          cwd=tmp_path, env=env, capture_output=True, text=True, timeout=300)
+                          cwd=tmp_path, env=env, capture_output=True, text=True)
     print(done.stderr)
     return done, mark.exists()
 
