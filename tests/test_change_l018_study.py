@@ -64,6 +64,24 @@ def test_the_largest_capacitance_is_taken_in_either_order(order):
     assert values["pad_cap_0v"] == pads[0]
 
 
+@pytest.mark.parametrize("shift", [0.05, -0.05])
+def test_a_sweep_that_does_not_start_at_0_v_fails(shift):
+    print(f"capacitance sweep shifted by {shift} V")
+    log = "\n".join(f"point {0.11 * index + shift:.2f} 1e-13 1e-14" for index in range(run.CAP_POINTS))
+    values, problems = run.read_log("cap", 0, log)
+    assert "pad_cap_0v" not in values
+    assert any("rising sweep from 0 V" in problem for problem in problems)
+
+
+def test_a_sweep_out_of_order_fails():
+    print("capacitance sweep with two points swapped")
+    biases = [0.11 * index for index in range(run.CAP_POINTS)]
+    biases[3], biases[4] = biases[4], biases[3]
+    log = "\n".join(f"point {bias:.2f} 1e-13 1e-14" for bias in biases)
+    _, problems = run.read_log("cap", 0, log)
+    assert any("rising sweep from 0 V" in problem for problem in problems)
+
+
 def test_a_short_capacitance_sweep_fails():
     _, problems = run.read_log("cap", 0, cap_log([1e-13] * (run.CAP_POINTS - 1)))
     assert any("capacitance points" in problem for problem in problems)

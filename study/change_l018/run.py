@@ -85,8 +85,11 @@ def read_log(deck, code, text):
     if deck == "cap":
         points = [(float(bias), float(pad), float(up)) for bias, pad, up in
                   re.findall(rf"^point ({NUMBER}) ({NUMBER}) ({NUMBER})\s*$", text, re.MULTILINE)]
+        biases = [bias for bias, _, _ in points]
         if len(points) != CAP_POINTS:
             problems.append(f"{len(points)} of {CAP_POINTS} capacitance points parsed")
+        elif biases[0] != 0 or any(later <= earlier for earlier, later in zip(biases, biases[1:])):
+            problems.append(f"the capacitance points are not a rising sweep from 0 V: {biases}")
         else:
             values["pad_cap_0v"] = points[0][1]
             values["up_cap_0v"] = points[0][2]
