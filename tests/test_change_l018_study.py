@@ -1,13 +1,12 @@
 # Channel-length review runner
 
 import importlib.util
-import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from study_copy import assert_refused
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = importlib.util.spec_from_file_location("change_l018_run", ROOT / "study" / "change_l018" / "run.py")
@@ -98,41 +97,6 @@ def test_the_largest_pmos_capacitance_is_taken_in_either_order(order):
     assert values["pad_cap_max"] == 1.0e-13
 
 
-def fake_kit(tmp_path, names):
-    for name in names:
-        path = tmp_path / ngspice_common.KIT / name
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text("")
-    return tmp_path
-
-
-def run_copy(tmp_path, kit, *arguments):
-    """(finished process, whether ngspice was called) of a copy of the runner, with a stand-in ngspice."""
-    shutil.copytree(ROOT / "study", tmp_path / "study")
-    shutil.copytree(ROOT / "bench", tmp_path / "bench")
-    mark = tmp_path / "ngspice_called"
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    (tools / "ngspice").write_text(f"#!/bin/sh\ntouch '{mark}'\nexit 1\n")
-    (tools / "ngspice").chmod(0o755)
-
-    # point PDK_ROOT at the kit of the case
-    env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
-    env["PATH"] = f"{tools}{os.pathsep}{os.environ.get('PATH', '')}"
-    if kit == "installed":
-        env["PDK_ROOT"] = os.environ.get("PDK_ROOT", "/opt/pdk")
-    elif kit == "short":
-        names = [name for name in ngspice_common.KIT_FILES if not name.endswith("/cornerDIO.lib")]
-        env["PDK_ROOT"] = str(fake_kit(tmp_path / "kit", names))
-    elif kit is not None:
-        env["PDK_ROOT"] = kit
-
-    done = subprocess.run([sys.executable, str(tmp_path / "study" / "change_l018" / "run.py"), *arguments],
-                          cwd=tmp_path, env=env, capture_output=True, text=True)
-    print(done.stderr)
-    return done, mark.exists()
-
-
 @pytest.mark.parametrize("kit, arguments, code, message", [
     (None, [], 1, "PDK_ROOT is not set"),
     ("/nonexistent/nokit", [], 1, "/nonexistent/nokit/ihp-sg13g2"),
@@ -141,10 +105,6 @@ def run_copy(tmp_path, kit, *arguments):
     (None, ["--length", "0.18u"], 2, "unrecognized arguments"),
 ], ids=["unset", "no kit", "short kit", "unknown argument", "unknown argument and no kit"])
 def test_the_runner_refuses_before_any_run(tmp_path, kit, arguments, code, message):
-    done, called = run_copy(tmp_path, kit, *arguments)
-    assert done.returncode == code
-    assert message in done.stderr
-    assert "Traceback" not in done.stderr
-    assert not called
-    if code == 2:
-        assert done.stderr.startswith("usage: ")
+    if kit == "short":
+        kit = [name for name in ngspice_common.KIT_FILES if not name.endswith("/cornerDIO.lib")]
+    assert_refused(tmp_path, "change_l018", kit, arguments, code, message)

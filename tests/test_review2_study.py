@@ -1,12 +1,11 @@
 # Second review study runner
 
-import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from study_copy import assert_refused, fake_kit
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "study" / "review2"))
@@ -104,46 +103,11 @@ def test_the_worst_pmos_leak_is_taken_in_either_order(dimension, order):
     assert worst == pytest.approx(2.4e-7 * len(spots) * 1e9 / run.UP_WIDTH_UM)
 
 
-def fake_kit(tmp_path, names):
-    for name in names:
-        path = tmp_path / ngspice_common.KIT / name
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text("")
-    return tmp_path
-
-
 def test_the_ring_lef_is_one_of_the_kit_files_the_study_needs(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path, ngspice_common.KIT_FILES)))
     assert ngspice_common.missing_kit_files() == []
     assert ngspice_common.missing_kit_files([run.RING_LEF]) == [
         f"kit file {tmp_path / ngspice_common.KIT / run.RING_LEF} is missing"]
-
-
-def run_copy(tmp_path, kit, *arguments):
-    """(finished process, whether ngspice was called) of a copy of the runner, with a stand-in ngspice."""
-    shutil.copytree(ROOT / "study", tmp_path / "study")
-    shutil.copytree(ROOT / "bench", tmp_path / "bench")
-    mark = tmp_path / "ngspice_called"
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    (tools / "ngspice").write_text(f"#!/bin/sh\ntouch '{mark}'\nexit 1\n")
-    (tools / "ngspice").chmod(0o755)
-
-    # point PDK_ROOT at the kit of the case
-    env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
-    env["PATH"] = f"{tools}{os.pathsep}{os.environ.get('PATH', '')}"
-    if kit == "installed":
-        env["PDK_ROOT"] = os.environ.get("PDK_ROOT", "/opt/pdk")
-    elif kit == "short":
-        names = [name for name in ngspice_common.KIT_FILES + [run.RING_LEF] if not name.endswith("/sg13g2_io.lef")]
-        env["PDK_ROOT"] = str(fake_kit(tmp_path / "kit", names))
-    elif kit is not None:
-        env["PDK_ROOT"] = kit
-
-    done = subprocess.run([sys.executable, str(tmp_path / "study" / "review2" / "run.py"), *arguments],
-                          cwd=tmp_path, env=env, capture_output=True, text=True)
-    print(done.stderr)
-    return done, mark.exists()
 
 
 @pytest.mark.parametrize("kit, arguments, code, message", [
@@ -154,10 +118,6 @@ def run_copy(tmp_path, kit, *arguments):
     (None, ["fixed"], 2, "unrecognized arguments"),
 ], ids=["unset", "no kit", "short kit", "unknown argument", "unknown argument and no kit"])
 def test_the_runner_refuses_before_any_run(tmp_path, kit, arguments, code, message):
-    done, called = run_copy(tmp_path, kit, *arguments)
-    assert done.returncode == code
-    assert message in done.stderr
-    assert "Traceback" not in done.stderr
-    assert not called
-    if code == 2:
-        assert done.stderr.startswith("usage: ")
+    if kit == "short":
+        kit = [name for name in ngspice_common.KIT_FILES + [run.RING_LEF] if not name.endswith("/sg13g2_io.lef")]
+    assert_refused(tmp_path, "review2", kit, arguments, code, message)

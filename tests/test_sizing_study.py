@@ -2,12 +2,12 @@
 
 import importlib.util
 import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from study_copy import assert_refused, fake_kit
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "study" / "sizing"))
@@ -348,7 +348,6 @@ def test_a_missing_or_garbled_corner_value_fails(tmp_path):
         trigger.trigger_hand(setting, 319.7, 51.6, tmp_path / "nokit")
 
 
-
 def test_an_unset_kit_root_fails_with_a_message(monkeypatch):
     print("trigger_hand with PDK_ROOT unset")
     monkeypatch.delenv("PDK_ROOT", raising=False)
@@ -590,13 +589,6 @@ def test_the_waveform_peaks_are_the_largest_over_its_points_in_either_order(tmp_
 
 # kit files and arguments
 
-def fake_kit(tmp_path, names):
-    for name in names:
-        path = tmp_path / ngspice_common.KIT / name
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text("")
-    return tmp_path
-
 
 def test_a_kit_with_every_file_the_study_reads_passes(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path, ngspice_common.KIT_FILES + run.PAD_KIT_FILES)))
@@ -624,33 +616,6 @@ def test_an_empty_pdk_root_counts_as_unset(monkeypatch):
     assert ngspice_common.missing_kit_files() == ["PDK_ROOT is not set"]
 
 
-def run_copy(tmp_path, kit, *arguments):
-    """(finished process, whether ngspice was called) of a copy of the runner, with a stand-in ngspice."""
-    shutil.copytree(ROOT / "study", tmp_path / "study")
-    shutil.copytree(ROOT / "bench", tmp_path / "bench")
-    mark = tmp_path / "ngspice_called"
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    (tools / "ngspice").write_text(f"#!/bin/sh\ntouch '{mark}'\nexit 1\n")
-    (tools / "ngspice").chmod(0o755)
-
-    # point PDK_ROOT at the kit of the case
-    env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
-    env["PATH"] = f"{tools}{os.pathsep}{os.environ.get('PATH', '')}"
-    if kit == "installed":
-        env["PDK_ROOT"] = os.environ.get("PDK_ROOT", "/opt/pdk")
-    elif kit == "short":
-        names = [name for name in ngspice_common.KIT_FILES + run.PAD_KIT_FILES if not name.endswith("/sg13g2_io.spi")]
-        env["PDK_ROOT"] = str(fake_kit(tmp_path / "kit", names))
-    elif kit is not None:
-        env["PDK_ROOT"] = kit
-
-    done = subprocess.run([sys.executable, str(tmp_path / "study" / "sizing" / "run.py"), *arguments],
-                          cwd=tmp_path, env=env, capture_output=True, text=True)
-    print(done.stderr)
-    return done, mark.exists()
-
-
 @pytest.mark.parametrize("kit, arguments, code, message", [
     (None, [], 1, "PDK_ROOT is not set"),
     ("/nonexistent/nokit", [], 1, "/nonexistent/nokit/ihp-sg13g2"),
@@ -659,10 +624,6 @@ def run_copy(tmp_path, kit, *arguments):
     (None, ["--corner", "tt"], 2, "unrecognized arguments"),
 ], ids=["unset", "no kit", "short kit", "unknown argument", "unknown argument and no kit"])
 def test_the_runner_refuses_before_any_run(tmp_path, kit, arguments, code, message):
-    done, called = run_copy(tmp_path, kit, *arguments)
-    assert done.returncode == code
-    assert message in done.stderr
-    assert "Traceback" not in done.stderr
-    assert not called
-    if code == 2:
-        assert done.stderr.startswith("usage: ")
+    if kit == "short":
+        kit = [name for name in ngspice_common.KIT_FILES + run.PAD_KIT_FILES if not name.endswith("/sg13g2_io.spi")]
+    assert_refused(tmp_path, "sizing", kit, arguments, code, message)
