@@ -162,7 +162,11 @@ GDS is written through gds21 0.2.0 and LEF through lef21 0.2.0. Both crates are 
 served as 3.0.0-pre.2, a pre-release, so the released 0.2.0 is pinned. Both versions of
 lef21 write a `;` after a `MACRO` name, which LEF does not have and lef21's own reader
 refuses, so the generator removes it before the file is written. GDS dates are fixed,
-so a rebuilt file equals the last one byte for byte.
+so a rebuilt file equals the last one byte for byte. A shape drawn twice on one layer is
+written once. The LEF obstructions cover every metal shape except the area of the pins on
+its layer, so a router can reach each pin wherever it is drawn, and metal that overlaps a
+pin is of the pin's net. `bcgen` checks every cell name before it builds or writes
+anything, and lists the cells it knows when you give one that it does not.
 
 The MIM drawer (`generator/src/mim.rs`) keeps its own rule values, read from the MIM,
 TopVia1, TopMetal1 and Metal5 keys. It places the Vmim cuts at the TopVia1 width and
