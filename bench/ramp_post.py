@@ -8,7 +8,6 @@ BENCH = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCH))
 sys.path.insert(0, str(BENCH.parent / "study" / "sizing"))
 from bench_figures import BenchError, figure, finished, flowing, not_negative, positive, post_main, worst  # noqa: E402
-from kit_files import models_folder  # noqa: E402
 from trigger import ModelError, trigger_hand  # noqa: E402
 
 # trigger pieces of the rail clamp's schematic, in series and in parallel
@@ -28,7 +27,7 @@ def trigger_rc(environment, folder=None):
     setting = {"res": f"res_{environment['SIGNOFF_RES']}", "cap": f"cap_{environment['SIGNOFF_CAP']}",
                "temp": float(environment["SIGNOFF_TEMP"])}
     try:
-        bar, plate = trigger_hand(setting, BAR_LENGTH_UM, PLATE_SIDE_UM, folder or models_folder())
+        bar, plate = trigger_hand(setting, BAR_LENGTH_UM, PLATE_SIDE_UM, folder)
     except ModelError as error:
         raise BenchError(f"trigger hand calculation: {error}") from None
     return RESISTOR_BARS * bar, CAPACITOR_PLATES * plate
