@@ -11,7 +11,9 @@ from pathlib import Path
 STUDY = Path(__file__).resolve().parent
 sys.path.insert(0, str(STUDY.parent))
 sys.path.insert(0, str(STUDY))
+import stress  # noqa: E402
 from floorplan import wiring  # noqa: E402
+from stress import BVDSS_V, THRESHOLD_V, device_stress, vector_name  # noqa: E402
 from trigger import ModelError, trigger_hand  # noqa: E402
 from ngspice_common import (CORNERS, NGSPICE, NUMBER, SHORT_NOMINAL_A, corner_libraries, lines,  # noqa: E402
                             missing_tools, read_figures, run_ngspice, say)
@@ -99,10 +101,6 @@ ZAP_TSTOP = 2e-6
 RAMPS = {"ramp10_low": (10e-6, 0), "ramp10_follow": (10e-6, 1), "ramp1_low": (1e-6, 0), "ramp1_follow": (1e-6, 1)}
 CAP_BIASES = [round(0.11 * index, 2) for index in range(13)]
 
-# thresholds and breakdown of the process specification's LV NMOS and PMOS tables
-THRESHOLD_V = {"n": 0.43, "p": 0.41}
-BVDSS_V = {"n": 2.0, "p": 2.2}
-
 # bounds of the specification
 GATE_LIMIT_V = 2.85
 VDD_LIMIT_V = 2.0
@@ -174,123 +172,38 @@ def devices(candidate):
 
 
 def clamps(candidate):
-    """(name, channel vector) of every clamp whose gate is TRIG."""
-    return [(name, channel) for name, _, _, gate, _, _, channel in devices(candidate)
-            if gate == "trig" and channel is not None]
-
-
-def vector_name(name):
-    return name.replace(".", "_")
+    return stress.clamps(devices(candidate))
 
 
 def saves_control(candidate):
-    channels = " ".join(channel for _, channel in clamps(candidate))
-    return f".control\nsave all {channels}\n.endc\n"
+    return stress.saves_control(devices(candidate))
 
 
 def clamps_control(candidate):
-    """Summed channel current of the clamps on TRIG, and each one's peak."""
-    parts = [".control"]
-    terms = []
-    for name, channel in clamps(candidate):
-        label = vector_name(name)
-        parts.append(f"let {label}_channel = abs({channel})")
-        parts.append(f"let {label}_channel_peak = vecmax({label}_channel)")
-        parts.append(f'echo "figure {label}_channel_peak $&{label}_channel_peak"')
-        terms.append(f"{label}_channel")
-    parts.append(f"let clamps_peak = vecmax({' + '.join(terms)})")
-    parts.append('echo "figure clamps_peak $&clamps_peak"')
-    parts.append(".endc")
-    return "\n".join(parts) + "\n"
+    return stress.clamps_control(devices(candidate))
 
 
 def terminal_nodes(candidate):
-    """Every node that a MOS terminal of the macro sits on, sorted."""
-    return sorted({node for entry in devices(candidate) for node in entry[2:6]})
+    return stress.terminal_nodes(devices(candidate))
 
 
 def stress_control(candidate, waveform=None):
-    """Largest gate voltages, and drain-source voltages with the gate off and on, of every MOS."""
-    parts = [".control"]
-    for name, kind, drain, gate, source, bulk, _ in devices(candidate):
-        label = vector_name(name)
-        d, g, s, b = (f"v({node})" for node in (drain, gate, source, bulk))
-        parts.append(f"* {name}")
-        parts.append(f"let {label}_gs = vecmax(abs({g} - {s}))")
-        parts.append(f"let {label}_gd = vecmax(abs({g} - {d}))")
-        parts.append(f"let {label}_gb = vecmax(abs({g} - {b}))")
-        parts.append(f"let {label}_vds = abs({d} - {s})")
-
-        # The conducting terminal is the lower one of an NMOS and the higher one of a PMOS.
-        if kind == "n":
-            parts.append(f"let {label}_drive = {g} - ({d} + {s} - {label}_vds) / 2")
-        else:
-            parts.append(f"let {label}_drive = ({d} + {s} + {label}_vds) / 2 - {g}")
-        parts.append(f"let {label}_off = {label}_drive lt {THRESHOLD_V[kind]}")
-        parts.append(f"let {label}_off_vds = vecmax({label}_vds * {label}_off)")
-        parts.append(f"let {label}_on_vds = vecmax({label}_vds * (1 - {label}_off))")
-        for figure in ("gs", "gd", "gb", "off_vds", "on_vds"):
-            parts.append(f'echo "figure {label}_{figure} $&{label}_{figure}"')
-    if waveform:
-        parts.append(f"wrdata {waveform} " + " ".join(f"v({node})" for node in terminal_nodes(candidate)))
-    parts.append(".endc")
-    return "\n".join(parts) + "\n"
+    return stress.stress_control(devices(candidate), waveform)
 
 
 def stress_figures(candidate):
-    return [f"{vector_name(name)}_{figure}" for name, *_ in devices(candidate)
-            for figure in ("gs", "gd", "gb", "off_vds", "on_vds")]
-
-
-def device_stress(values, name, kind):
-    """(largest gate voltage, off drain-source over BVDSS, driven drain-source) of one MOS in one zap."""
-    label = vector_name(name)
-    gate = max(values[f"{label}_{figure}"] for figure in ("gs", "gd", "gb"))
-    return gate, values[f"{label}_off_vds"] / BVDSS_V[kind], values[f"{label}_on_vds"]
+    return stress.stress_figures(devices(candidate))
 
 
 def stress_summary(candidate, values):
-    """(oxide V, its device, off ratio, its device) of one zap, the largest of each."""
-    oxide, oxide_device = -1.0, None
-    ratio, ratio_device = -1.0, None
-    for name, kind, *_ in devices(candidate):
-        gate, off, _ = device_stress(values, name, kind)
-        if gate > oxide:
-            oxide, oxide_device = gate, name
-        if off > ratio:
-            ratio, ratio_device = off, name
-    return oxide, oxide_device, ratio, ratio_device
+    return stress.stress_summary(devices(candidate), values)
 
 
 def waveform_stress(candidate, path):
-    """The same summary from a wrdata file, computed here instead of in ngspice."""
-    nodes = terminal_nodes(candidate)
-    rows = []
-    for number, text in enumerate(Path(path).read_text().splitlines(), 1):
-        fields = text.split()
-        if len(fields) != 2 * len(nodes):
-            raise StudyError(f"{path} line {number}: {len(fields)} columns, expected {2 * len(nodes)}")
-        try:
-            rows.append([float(fields[2 * index + 1]) for index in range(len(nodes))])
-        except ValueError:
-            raise StudyError(f"{path} line {number}: not a number") from None
-    if not rows:
-        raise StudyError(f"{path} holds no points")
-    column = {node: index for index, node in enumerate(nodes)}
-    values = {}
-    for name, kind, drain, gate, source, bulk, _ in devices(candidate):
-        label = vector_name(name)
-        peaks = {"gs": 0.0, "gd": 0.0, "gb": 0.0, "off_vds": 0.0, "on_vds": 0.0}
-        for row in rows:
-            d, g, s, b = (row[column[node]] for node in (drain, gate, source, bulk))
-            peaks["gs"] = max(peaks["gs"], abs(g - s))
-            peaks["gd"] = max(peaks["gd"], abs(g - d))
-            peaks["gb"] = max(peaks["gb"], abs(g - b))
-            drive = g - min(d, s) if kind == "n" else max(d, s) - g
-            key = "off_vds" if drive < THRESHOLD_V[kind] else "on_vds"
-            peaks[key] = max(peaks[key], abs(d - s))
-        values.update({f"{label}_{figure}": value for figure, value in peaks.items()})
-    return stress_summary(candidate, values)
+    try:
+        return stress.waveform_stress(devices(candidate), path)
+    except stress.StressError as error:
+        raise StudyError(str(error)) from None
 
 
 # decks
