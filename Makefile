@@ -11,7 +11,7 @@ PYTHON_PACKAGES := build/python
 BCGEN := generator/target/release/bcgen
 SOURCES := generator/Cargo.toml generator/Cargo.lock $(wildcard generator/src/*.rs)
 
-.PHONY: all cells lef python test test-generator test-benches signoff pending study-review2 study-change-l018 study-sizing clean
+.PHONY: all cells lef python test test-generator test-benches signoff pending study-review2 study-change-l018 study-sizing study-sizing2 clean
 
 all: cells
 
@@ -63,6 +63,10 @@ study-change-l018:
 
 study-sizing:
 	$(PYTHON) study/sizing/run.py
+
+# the second sizing extracts the drawn cells, so it builds them first
+study-sizing2: cells
+	$(PYTHON) study/sizing2/run.py
 
 clean:
 	rm -rf build
