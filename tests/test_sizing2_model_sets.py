@@ -318,6 +318,14 @@ def test_hand_forward_current_of_diodevdd_agrees_with_ngspice(tools, tmp_path):
     assert not agrees(run_diode(tmp_path, swapped, 1.5), hand)
 
 
+def test_hand_forward_current_of_diodevdd_at_low_bias_agrees_with_ngspice(tools, tmp_path):
+    # at 0.3 V the recombination current carries about a third of the total
+    model = model_sets.read_model("diodevdd_mod", model_sets.esd_path())
+    hand = model_sets.forward_current(model, DRAWN_AREA_UM2, SS["temp"], 0.3)
+    entry = ("probe", "p", "anode", "cathode", DRAWN_AREA_UM2, DRAWN_PERIMETER_UM)
+    assert agrees(run_diode(tmp_path, entry, 0.3), hand)
+
+
 def test_hand_forward_current_of_diodevss_agrees_with_ngspice(tools, tmp_path):
     model = model_sets.read_model("diodevss_mod", model_sets.esd_path())
     hand = model_sets.forward_current(model, 24.3, SS["temp"], 0.9)
