@@ -261,7 +261,7 @@ def port_resistances(netlist_text, cell, spread=False):
 
         # list the spread that the one-point port gives
         if spread:
-            single = {node: resistance(graph, port, {node}) for node in nodes}
+            single = {node: resistance(graph, port, {node}) for node in sorted(nodes)}
             best = min(single, key=single.get)
             worst = max(single, key=single.get)
             print(f"{cell} {kind}: {len(nodes)} terminals of {sum(nodes.values())} devices, "
