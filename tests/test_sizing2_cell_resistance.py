@@ -247,17 +247,31 @@ def test_the_extracted_column_shares_the_receiver_and_pair_with_the_macro():
 # the drawn cells (make cells must have built build/gds)
 
 @pytest.fixture(scope="module")
-def extracted(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("extracted")
-    print(f"extracting the drawn cells into {folder}")
-    cell_resistance.extract(folder)
+def extraction(tmp_path_factory):
+    return {"folder": tmp_path_factory.mktemp("extracted")}
+
+
+@pytest.fixture
+def extracted(extraction):
+    """A function that extracts the drawn cells once and returns their folder."""
+
+    # Extract inside the test body, so that a missing GDS fails the test rather than its setup.
+    def folder():
+        if not extraction.get("done"):
+            print(f"extracting the drawn cells into {extraction['folder']}")
+            cell_resistance.extract(extraction["folder"])
+            extraction["done"] = True
+        return extraction["folder"]
     return folder
 
 
 def test_the_extracted_pad_clamp_drain_lies_between_its_branch_bounds(extracted):
-    text = (extracted / "bc_pad_clamp.spice").read_text()
+    text = (extracted() / "bc_pad_clamp.spice").read_text()
     drain = cell_resistance.port_resistances(text, "bc_pad_clamp", spread=True)["drain"]
     singles = cell_resistance.single_resistances(text, "bc_pad_clamp", "drain").values()
+
+    # Shorting more terminals never raises the resistance, and the conductance to all of them is at
+    # most the sum of the single ones, so the figure lies between their parallel value and the least.
     lowest = 1.0 / sum(1.0 / ohm for ohm in singles)
     print(f"bc_pad_clamp drain {drain:.4g} ohm, bounds {lowest:.4g} to {min(singles):.4g} ohm")
     assert len(singles) >= 2
@@ -266,7 +280,7 @@ def test_the_extracted_pad_clamp_drain_lies_between_its_branch_bounds(extracted)
 
 @pytest.mark.parametrize("cell", ["bc_pad_clamp", "bc_rail_clamp"])
 def test_the_drain_figure_agrees_with_ngspice(extracted, cell, tmp_path):
-    text = (extracted / f"{cell}.spice").read_text()
+    text = (extracted() / f"{cell}.spice").read_text()
     port = cell_resistance.PATHS[cell][1]
     drain = cell_resistance.port_resistances(text, cell)["drain"]
     nodes = cell_resistance.single_resistances(text, cell, "drain")
@@ -305,7 +319,7 @@ def test_the_extracted_column_runs_and_reads_the_rail_drain(extracted, tmp_path)
         "echo figure pad_clamp $&v.xmacro.xpadp.vclamp#branch",
         ".endc", ".end", ""]))
     print("running the extracted column at tt")
-    code, log = ngspice_common.run_ngspice(tmp_path / "run", deck, cell_resistance.extracted_files(extracted))
+    code, log = ngspice_common.run_ngspice(tmp_path / "run", deck, cell_resistance.extracted_files(extracted()))
     values, problems = ngspice_common.read_figures(log, code, ["rail_drain", "pad_clamp"], ["Error", "error:"])
     assert problems == [], log
     print(f"rail clamp drain {values['rail_drain']:.4g} A, local clamp {values['pad_clamp']:.4g} A at 1.32 V")
