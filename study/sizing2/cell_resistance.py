@@ -266,7 +266,8 @@ def port_resistances(netlist_text, cell, spread=False):
             worst = max(single, key=single.get)
             print(f"{cell} {kind}: {len(nodes)} terminals of {sum(nodes.values())} devices, "
                   f"{figures[kind]:.4g} ohm shorted, {single[best]:.4g} to {single[worst]:.4g} ohm alone, "
-                  f"best {best} ({device_count(nodes[best])}), worst {worst} ({device_count(nodes[worst])})", flush=True)
+                  f"best {best} ({device_count(nodes[best])}), worst {worst} ({device_count(nodes[worst])})",
+                  flush=True)
     return figures
 
 
