@@ -26,7 +26,6 @@ DRAWN = {"local_w": "50u", "local_ng": 5, "vdp_w": "30u", "vdp_ng": 3,
 for device in ("local", "vdp", "up", "rail"):
     DRAWN.update({f"{device}_{junction}": 0 for junction in ("ad", "pd", "as", "ps")})
     DRAWN.update({f"r_{device}_{port}": 1e-3 for port in ("drain", "source", "bulk")})
-DRAWN["r_local_drain"] = DRAWN["r_local_source"] = DRAWN["r_local_bulk"] = 1e-3
 
 THRESHOLD_V = {"n": 0.43, "p": 0.41}
 BVDSS_V = {"n": 2.0, "p": 2.2}
