@@ -26,12 +26,15 @@ KEEPERS = {
 # Detectors: rppd from VDD to the detector node and cap_cmim from it to VSS, so the node lags
 # VDD, and three inverters from it to TRIG. Inverter widths are (PMOS, NMOS) in um at L 0.13 um.
 # The coupling cap on TRIG shrinks to the side given, and the pull-down rppd on TRIG stays.
+# The first inverter is skewed low (PMOS 0.15 um, NMOS 2 um), because a slow supply ramp keeps
+# the node only slightly below VDD, and a balanced inverter then drives TRIG to VDD at the
+# bottom of the ramp.
 DETECTORS = {
-    "detect_r2000_c30": {"res_l": 2000, "cap_side": 30, "inverters": ((1, 1), (2, 1), (20, 5)),
+    "detect_r2000_c30": {"res_l": 2000, "cap_side": 30, "inverters": ((0.15, 2), (2, 1), (20, 5)),
                          "coupling_side": 25.6},
-    "detect_r3000_c30": {"res_l": 3000, "cap_side": 30, "inverters": ((1, 1), (2, 1), (20, 5)),
-                         "coupling_side": 25.6},
-    "detect_r3000_c36": {"res_l": 3000, "cap_side": 36, "inverters": ((1, 1), (2, 1), (20, 5)),
+    "detect_r2000_c30_p2": {"res_l": 2000, "cap_side": 30, "inverters": ((0.15, 2), (2, 1), (2, 0.15)),
+                            "coupling_side": 25.6},
+    "detect_r2500_c30": {"res_l": 2500, "cap_side": 30, "inverters": ((0.15, 2), (2, 1), (20, 5)),
                          "coupling_side": 25.6},
 }
 
