@@ -34,6 +34,10 @@ KIT_FILES = [
 UP_WIDTH_UM = 120.0
 SHORT_NOMINAL_A = 500.0 / 1500.0
 
+# log lines of a run that failed, though ngspice -b may exit 0 after an aborted analysis
+FAILURE_MARKS = ["Timestep too small", "interrupted", "simulation(s) aborted", "no such vector", "failed!",
+                 "fatal error", "Error:", "error:", "could not", "not found", "no such variable"]
+
 lines = []
 
 

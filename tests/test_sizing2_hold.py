@@ -78,7 +78,7 @@ def run_deck(tmp_path, deck, name, corner, extra):
 @pytest.mark.parametrize("name", [KEEPER, DETECTOR])
 def test_the_hold_text_converges_at_tt(tmp_path, name):
     code, text = run_deck(tmp_path, "op", name, "tt", {})
-    values, problems = ngspice_common.read_figures(text, code, ["trig_op", "supply_op"], hold.FAILURE_MARKS)
+    values, problems = ngspice_common.read_figures(text, code, ["trig_op", "supply_op"], ngspice_common.FAILURE_MARKS)
     print(values, problems)
     assert problems == []
     assert abs(values["trig_op"]) < 0.05

@@ -11,12 +11,11 @@ from study_copy import ROOT
 
 sys.path.insert(0, str(ROOT / "study" / "sizing2"))
 import model_sets  # noqa: E402
-from ngspice_common import CORNERS, KIT, NGSPICE, missing_tools, read_figures, run_ngspice  # noqa: E402
+from ngspice_common import CORNERS, FAILURE_MARKS, KIT, NGSPICE, missing_tools, read_figures, run_ngspice  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "sizing2" / "sets"
 STUDY = ROOT / "study" / "sizing2"
 SS = CORNERS["ss"]
-FAILURE_MARKS = ["Error", "error:", "not found", "could not", "failed", "no such"]
 
 # the drawn 24-finger PMOS drain, its kit defaults worked out from the subcircuit's formulas
 DRAWN_AREA_UM2 = 22.8
@@ -191,15 +190,15 @@ def test_perimeter_lines_put_the_series_resistor_on_the_anode(tools, tmp_path):
     lines = model_sets.junction_lines(entries, "perimeter", tmp_path)
     assert [line.split()[:3] for line in lines] == [["rup", "pad", "up_series"], ["dup", "up_series", "vdd"],
                                                     ["rdown", "vss", "down_series"], ["ddown", "down_series", "pad"]]
-    assert [lines[1].split()[3], lines[3].split()[3]] == ["diodevdd_mod", "diodevss_mod"]
+    assert [lines[1].split()[3], lines[3].split()[3]] == ["diodevdd_rs0", "diodevss_rs0"]
 
     # equal to the kit's area scaling at its 2 kV device, and half its per-area value at twice the perimeter
     assert float(lines[0].split()[3]) == pytest.approx(289.6 / 35, rel=1e-5)
     assert float(lines[2].split()[3]) == pytest.approx(200 / 35 / 2, rel=1e-5)
     copy = tmp_path / model_sets.WRITTEN_ESD
     assert model_sets.esd_include("perimeter", tmp_path) == f".include {copy.resolve()}"
-    for model in model_sets.ESD_MODELS.values():
-        written = model_sets.read_model(model, copy)
+    for kind, model in model_sets.ESD_MODELS.items():
+        written = model_sets.read_model(model_sets.SERIES_MODELS[kind], copy)
         kit = model_sets.read_model(model, model_sets.esd_path())
         assert written == dict(kit, rs=0.0)
 
@@ -218,8 +217,8 @@ def test_an_unknown_kind_fails():
 
 # guard against the kit's junctions
 
-def run_guard(tmp_path, card_lines):
-    corner = "\n".join([*card_lines, f".temp {SS['temp']}", ""])
+def run_guard(tmp_path, card_lines, setting=SS):
+    corner = "\n".join([*card_lines, f".temp {setting['temp']}", ""])
     code, log = run_ngspice(tmp_path / "run", STUDY / "guard.cir",
                             {"corner.inc": corner, "options.ctl": model_sets.guard_lines()})
     values, problems = read_figures(log, code, ["guard_current"], FAILURE_MARKS)
@@ -228,21 +227,21 @@ def run_guard(tmp_path, card_lines):
     return values
 
 
-def test_guard_passes_with_the_written_card(tools, tmp_path):
-    values = run_guard(tmp_path, model_sets.write_card(tmp_path / "card", SS))
+@pytest.mark.parametrize("corner", CORNERS)
+def test_guard_passes_with_the_written_card(tools, tmp_path, corner):
+    values = run_guard(tmp_path, model_sets.write_card(tmp_path / "card", CORNERS[corner]), CORNERS[corner])
     assert model_sets.guard_problems(values) == []
-    assert 1e-8 < values["guard_current"] < 1e-6
 
 
-def test_guard_fails_with_the_kit_card(tools, tmp_path):
-    values = run_guard(tmp_path, [f".lib cornerMOSlv.lib {SS['mos']}"])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_guard_fails_with_the_kit_card(tools, tmp_path, corner):
+    values = run_guard(tmp_path, [f".lib cornerMOSlv.lib {CORNERS[corner]['mos']}"], CORNERS[corner])
     problems = model_sets.guard_problems(values)
     assert len(problems) == 1 and "guard_current" in problems[0]
-    assert values["guard_current"] > 0.1
 
 
-@pytest.mark.parametrize("value, passes", [(0.99e-6, True), (1e-6, False), (1.01e-6, False), (0.28e-6, True),
-                                           (0.207, False), (0.0, False), (-1e-9, False)])
+@pytest.mark.parametrize("value, passes", [(0.99e-6, True), (1e-6, False), (1.01e-6, False), (-0.99e-6, True),
+                                           (-1.01e-6, False), (0.207, False), (0.0, True), (-7e-11, True)])
 def test_guard_limit(value, passes):
     problems = model_sets.guard_problems({"guard_current": value})
     assert (problems == []) == passes

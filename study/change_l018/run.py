@@ -9,8 +9,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from ngspice_common import (CORNERS, NUMBER, SHORT_NOMINAL_A, UP_WIDTH_UM, corner_libraries, lines,  # noqa: E402
-                            missing_tools, read_figures, run_ngspice, say)
+from ngspice_common import (CORNERS, FAILURE_MARKS, NUMBER, SHORT_NOMINAL_A, UP_WIDTH_UM,  # noqa: E402
+                            corner_libraries, lines, missing_tools, read_figures, run_ngspice, say)
 
 STUDY = Path(__file__).resolve().parent
 NETLIST = STUDY.parent / "review2" / "pair.spice"
@@ -55,9 +55,6 @@ FIGURES = {
     "signal": ["up_channel_high", "up_current_high", "clamp_channel_peak"],
 }
 CAP_POINTS = 13
-
-FAILURE_MARKS = ["Timestep too small", "interrupted", "simulation(s) aborted", "no such vector", "failed!",
-                 "fatal error", "Error:", "error:", "could not", "not found", "no such variable"]
 
 GATE_LIMIT_V = 2.85
 BV_LIMIT_V = 2.0

@@ -15,8 +15,8 @@ import stress  # noqa: E402
 from floorplan import wiring  # noqa: E402
 from stress import BVDSS_V, THRESHOLD_V, device_stress, vector_name  # noqa: E402
 from trigger import ModelError, trigger_hand  # noqa: E402
-from ngspice_common import (CORNERS, NGSPICE, NUMBER, SHORT_NOMINAL_A, corner_libraries, lines,  # noqa: E402
-                            missing_tools, read_figures, run_ngspice, say)
+from ngspice_common import (CORNERS, FAILURE_MARKS, NGSPICE, NUMBER, SHORT_NOMINAL_A,  # noqa: E402
+                            corner_libraries, lines, missing_tools, read_figures, run_ngspice, say)
 
 ROOT = STUDY.parents[1]
 BUILD = ROOT / "build" / "study" / "sizing"
@@ -120,9 +120,6 @@ EDGE_STEP_TOLERANCE = 0.05
 PEAK_STEP_TOLERANCE = 0.01
 CAP_STEP_TOLERANCE = 0.05
 STRESS_TOLERANCE_V = 0.002
-
-FAILURE_MARKS = ["Timestep too small", "interrupted", "simulation(s) aborted", "no such vector", "failed!",
-                 "fatal error", "Error:", "error:", "could not", "not found", "no such variable"]
 
 ZAP_FIGURES = ["end_time", "protected_peak", "pad_peak", "rail_excursion", "source_peak", "trig_peak",
                "gate_vss_peak"]

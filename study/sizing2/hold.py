@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from ngspice_common import read_figures  # noqa: E402
+from ngspice_common import FAILURE_MARKS, read_figures  # noqa: E402
 
 RAIL = "xmacro.xrail"
 
@@ -44,9 +44,6 @@ HOLDS = {"none": {"kind": "none"},
 
 LATCH_FIGURES = ["end_time", "trig_end", "supply_end", "release_time"]
 RAMP_FIGURES = ["end_time", "trig_after", "supply_after"]
-FAILURE_MARKS = ["Timestep too small", "interrupted", "simulation(s) aborted", "no such vector", "failed!",
-                 "fatal error", "Error:", "error:", "could not", "not found", "no such variable"]
-
 
 class HoldError(Exception):
     pass

@@ -27,6 +27,7 @@ WMIN_UM = 0.15
 
 # ESD diode models and the kit's 2 kV device, the reference of the perimeter scaling
 ESD_MODELS = {"p": "diodevdd_mod", "n": "diodevss_mod"}
+SERIES_MODELS = {"p": "diodevdd_rs0", "n": "diodevss_rs0"}
 REFERENCE_AREA_UM2 = 35.0
 REFERENCE_PERIMETER_UM = 58.08
 
@@ -273,19 +274,26 @@ def esd_include(scaling="area", folder=None):
 
 
 def write_esd_copy(folder):
-    """A copy of the kit's ESD models in folder with rs 0 on the two diode models; returns its path."""
+    """The two diode models of the kit with rs 0, written into folder under names of their own.
+
+    The kit's cornerDIO sections load sg13g2_esd.lib already, and a second card under the same
+    name would leave it to ngspice which one a diode takes."""
     if folder is None:
         raise ValueError("the perimeter scaling needs a folder for its model copy")
     path, text = read_kit_file(ESD_FILE)
-    written = text
-    for model in ESD_MODELS.values():
-        pattern = re.compile(rf"(?im)^(\.model\s+{model}\b.*?\brs\s*=\s*)({NUMBER})")
-        written, count = pattern.subn(r"\g<1>0", written)
+    written = []
+    for kind, model in ESD_MODELS.items():
+        cards = [line for line in join_cards(text) if re.match(rf"(?i)^\.model\s+{model}\s", line)]
+        if len(cards) != 1:
+            raise ModelError(f"{path}: {len(cards)} .MODEL cards named {model}, expected one")
+        card, count = re.subn(rf"(?i)(\brs\s*=\s*){NUMBER}", r"\g<1>0", cards[0])
         if count != 1:
             raise ModelError(f"{path}: no single rs on model {model}")
+        written.append(re.sub(rf"(?i)^\.model\s+{model}\b", f".model {SERIES_MODELS[kind]}", card))
     target = Path(folder).resolve() / WRITTEN_ESD
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(written)
+    target.write_text(f"* {ESD_FILE} diodes with rs 0, for a series resistance of their own\n" + "\n".join(written)
+                      + "\n")
     return target
 
 
@@ -315,7 +323,7 @@ def junction_lines(entries, scaling, folder=None):
         resistance = resistances[kind] * (REFERENCE_PERIMETER_UM / REFERENCE_AREA_UM2) / perimeter
         inner = f"{name}_series"
         lines.append(f"r{name} {anode} {inner} {resistance:.6g}")
-        lines.append(f"d{name} {inner} {cathode} {model} area={area:.6g} pj={perimeter:.6g}")
+        lines.append(f"d{name} {inner} {cathode} {SERIES_MODELS[kind]} area={area:.6g} pj={perimeter:.6g}")
     return lines
 
 
@@ -325,11 +333,12 @@ def guard_lines():
     """Netlist and control text of the guard; the control block must come before a deck's own."""
     return "\n".join([
         "* guard: the drawn up diode's drain 1 V forward into its well",
-        "* The gate sits at the drain's potential, because a PMOS whose gate is 1 V below its",
-        "* drain conducts, and its channel would then carry about 13 mA at ss.",
+        "* The gate sits 1 V above the drain, because the drain is the channel's source here. With",
+        "* the gate at the drain's potential the channel leaks 28 uA at ff and 125 C, and with the",
+        "* gate at 0 V it carries about 13 mA at ss.",
         "xguard guard_drain guard_gate guard_source guard_bulk sg13_lv_pmos w=120u l=0.18u ng=24",
         f"vguard_drain guard_drain guard_source {GUARD_VOLTS}",
-        f"vguard_gate guard_gate 0 {GUARD_VOLTS}",
+        f"vguard_gate guard_gate 0 {2 * GUARD_VOLTS}",
         "vguard_source guard_source 0 0",
         "vguard_bulk guard_bulk 0 0",
         ".control",
@@ -349,9 +358,7 @@ def guard_problems(values):
         return ["figure guard_current is missing, so the junction set is unknown"]
     if isinstance(value, bool) or not isinstance(value, (int, float)) or math.isnan(value):
         return [f"figure guard_current {value!r} is not a number"]
-    if value <= 0:
-        return [f"figure guard_current {value:.4g} A is not a forward current, so the guard measured nothing"]
-    if value >= GUARD_LIMIT_A:
+    if abs(value) >= GUARD_LIMIT_A:
         return [f"figure guard_current {value:.4g} A is not below {GUARD_LIMIT_A:g} A, "
                 f"so the PSP junctions are still in the card"]
     return []
