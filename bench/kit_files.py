@@ -39,6 +39,11 @@ def logical_lines(path):
         text = Path(path).read_text()
     except OSError as error:
         raise BenchError(f"cannot read {path}: {error.strerror}") from None
+    return text_lines(text, path)
+
+
+def text_lines(text, where):
+    """(line number, text) of each logical line: continuations joined, comments dropped."""
     lines = []
     for number, raw in enumerate(text.splitlines(), 1):
         stripped = raw.strip()
@@ -46,12 +51,20 @@ def logical_lines(path):
             continue
         if stripped.startswith("+"):
             if not lines:
-                raise BenchError(f"{path}:{number}: a continuation line opens the file")
+                raise BenchError(f"{where}:{number}: a continuation line opens the file")
             first, joined = lines[-1]
             lines[-1] = (first, joined + " " + stripped[1:])
         else:
             lines.append((number, stripped))
     return lines
+
+
+def number_or_none(text):
+    """A SPICE number with an optional scale suffix, or None where it is not one."""
+    try:
+        return spice_number(text, "")
+    except BenchError:
+        return None
 
 
 def read_pairs(text, where, numbers=True):

@@ -84,7 +84,7 @@ def test_wider_drains_halve_the_drain_path_only(rules):
 
 
 def test_a_path_without_cuts_fails():
-    with pytest.raises(cells.CellError, match="0 cuts at Via1"):
+    with pytest.raises(cells.CellError, match="with 0 cuts at Via1"):
         cells.cut_ohm({"Cont": 10, "Via1": 0}, 2)
 
 

@@ -3,7 +3,6 @@
 import math
 import shutil
 import sys
-from pathlib import Path
 
 import pytest
 

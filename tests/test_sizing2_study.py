@@ -211,6 +211,53 @@ def test_the_budget_is_the_largest_scale_that_holds_every_pad_zap():
     assert run.budget_scale(results, NAME) == (1.5, 2.0)
 
 
+# the second set in the study's netlist
+
+def run_column(tmp_path, mset, name="drawn_rule", corner="ss"):
+    """(junction voltage, current into it) of the PMOS drain of the study's pad column at DC."""
+    candidate = run.CANDIDATES[name]
+    files = run.set_files(mset, tmp_path / "models", candidate, corner, False)
+    files.update({"candidate.inc": run.candidate_deck(name, candidate, corner, None),
+                  "macro.spice": run.STUDY / "macro.spice", "hold.inc": run.hold.hold_text(candidate["hold"])})
+    files["candidate.inc"] += f".csparam r_up_drain={run.in_cell(candidate, run.CORNERS[corner], None)['r_up_drain']}\n"
+    code, text = run.run_ngspice(tmp_path / "run", ROOT / "tests" / "cases" / "sizing2" / "junction_op.cir", files)
+    values, problems = run.read_figures(text, code, ["junction_v", "drain_a"], ngspice_common.FAILURE_MARKS)
+    assert problems == []
+    return values["junction_v"], values["drain_a"]
+
+
+def test_the_study_s_pmos_drain_junction_follows_the_kit_diode_by_hand(tmp_path):
+    volts, current = run_column(tmp_path, "esd")
+    model = run.model_sets.read_model("diodevdd_mod", run.model_sets.esd_path())
+    area = run.geometry(run.CANDIDATES["drawn_rule"])["up"]["ad"]
+    hand = run.model_sets.forward_current(model, area, run.CORNERS["ss"]["temp"], volts)
+    print(f"PMOS drain junction at {volts:.4f} V: {current * 1e3:.4f} mA in the study, {hand * 1e3:.4f} mA by hand")
+    assert current == pytest.approx(hand, rel=0.01)
+
+    # the tolerance fails a doubled area, and a junction turned round would carry pA here
+    assert run.model_sets.forward_current(model, 2 * area, 125, volts) != pytest.approx(current, rel=0.01)
+    assert current > 1e-3
+
+
+def test_the_first_set_keeps_the_psp_junction(tmp_path):
+    volts, current = run_column(tmp_path, "psp")
+    print(f"PSP drain junction at {volts:.4f} V: {current * 1e3:.4f} mA")
+    model = run.model_sets.read_model("diodevdd_mod", run.model_sets.esd_path())
+    hand = run.model_sets.forward_current(model, run.geometry(run.CANDIDATES["drawn_rule"])["up"]["ad"], 125, volts)
+    assert current > 2 * hand
+
+
+def test_the_two_sets_give_different_ps_peaks_on_the_drawn_sizing(tmp_path, monkeypatch):
+    monkeypatch.setattr(run, "BUILD", tmp_path)
+    peaks = {}
+    for mset in ("psp", "esd"):
+        outcome = run.simulate(("hbm_ps", "ss", "drawn_rule", mset, {}), None)
+        assert outcome[2] == [], outcome[2]
+        peaks[mset] = outcome[1]["protected_peak"]
+    print(f"PS at ss: {peaks['psp']:.4f} V in the first set, {peaks['esd']:.4f} V in the second")
+    assert peaks["esd"] > peaks["psp"] + 0.5
+
+
 # the runner
 
 def test_every_run_is_named_apart():

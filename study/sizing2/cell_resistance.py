@@ -2,7 +2,6 @@
 # Port resistance of the drawn cells
 
 import argparse
-import re
 import subprocess
 import sys
 import tomllib
@@ -13,6 +12,8 @@ ROOT = STUDY.parents[1]
 CONFIG = STUDY / "extract.toml"
 COLUMN = STUDY / "column_extracted.spice"
 BUILD = ROOT / "build" / "study" / "sizing2" / "extracted"
+sys.path.insert(0, str(ROOT / "bench"))
+from kit_files import number_or_none as number  # noqa: E402
 
 # device model, drain net, source net and bulk net of each cell's paths
 PATHS = {
@@ -24,8 +25,6 @@ PATHS = {
 PREFIXES = {"bc_pad_clamp": "local", "bc_vdd_pad_clamp": "vdp", "bc_up_diode_x24": "up", "bc_rail_clamp": "rail"}
 KINDS = ("drain", "source", "bulk")
 
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(t|g|meg|k|m|u|n|p|f)?(?:ohm)?", re.IGNORECASE)
 
 
 class ExtractionError(Exception):
@@ -67,14 +66,6 @@ def extract(folder):
         problems += failed
         raise ExtractionError("; ".join(problems))
     return {cell: folder / f"{cell}.spice" for cell in cells}
-
-
-def number(text):
-    """A SPICE number with an optional scale suffix, or None."""
-    match = VALUE.fullmatch(text)
-    if match is None:
-        return None
-    return float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1.0)
 
 
 def parse_cell(netlist_text, cell):

@@ -3,14 +3,14 @@
 import json
 import math
 import os
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "sizing"))
+from floorplan import SPREAD, FloorplanError, stack_ohm  # noqa: E402
 
 RULE_FILE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 KIT = "ihp-sg13g2"
-
-# process specification, contact and via resistances (min, target, max), ohm per cut
-CUT_OHM = {"Cont": (8.0, 17.0, 22.0), "Via1": (5.0, 9.0, 20.0)}
-SPREAD = {"res_bcs": 0, "res_typ": 1, "res_wcs": 2}
 
 # A cell's columns stop at a Metal2 plate of their net, where the floorplan's straps begin.
 LEVELS = ("Cont", "Via1")
@@ -121,12 +121,10 @@ def path_cuts(device, rules):
 
 def cut_ohm(counts, spread):
     """Series sum over the levels of each level's cuts in parallel."""
-    total = 0.0
-    for level in LEVELS:
-        if counts.get(level, 0) <= 0:
-            raise CellError(f"a path with {counts.get(level, 0)} cuts at {level}")
-        total += CUT_OHM[level][spread] / counts[level]
-    return total
+    try:
+        return stack_ohm(LEVELS, counts, spread)
+    except FloorplanError as error:
+        raise CellError(str(error)) from None
 
 
 def current_check(counts, peak_a=PATH_PEAK_A):

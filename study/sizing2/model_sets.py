@@ -8,6 +8,11 @@ from pathlib import Path
 
 STUDY = Path(__file__).resolve().parent
 sys.path.insert(0, str(STUDY.parent))
+sys.path.insert(0, str(STUDY.parents[1] / "bench"))
+from bench_figures import BenchError  # noqa: E402
+from finger_hand import DIODE_BOLTZ as BOLTZMANN, DIODE_CHARGE as CHARGE, KELVIN  # noqa: E402
+from finger_hand import REFTEMP as REFERENCE_KELVIN  # noqa: E402
+from kit_files import number_or_none as spice_number, text_lines  # noqa: E402
 from ngspice_common import KIT, NGSPICE, NUMBER  # noqa: E402
 
 CORNER_FILE = "cornerMOSlv.lib"
@@ -38,11 +43,6 @@ GUARD_VOLTS = 1.0
 # relative agreement of the hand forward current with ngspice's
 HAND_TOLERANCE = 1e-3
 
-# physical constants as ngspice defines them
-BOLTZMANN = 1.38064852e-23
-CHARGE = 1.6021766208e-19
-KELVIN = 273.15
-REFERENCE_KELVIN = 300.15
 GMIN = 1e-12
 
 
@@ -69,18 +69,10 @@ def read_kit_file(name):
 
 def join_cards(text):
     """Logical lines of a netlist: continuations joined, comments dropped."""
-    logical = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not logical:
-                raise ModelError(f"continuation without a line before it: {stripped}")
-            logical[-1] += " " + stripped[1:]
-        else:
-            logical.append(stripped)
-    return logical
+    try:
+        return [line for _, line in text_lines(text, "model text")]
+    except BenchError as error:
+        raise ModelError(str(error)) from None
 
 
 def parameter_pairs(text, where):
@@ -365,18 +357,6 @@ def guard_problems(values):
 
 
 # hand forward current
-
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-          "p": 1e-12, "f": 1e-15}
-
-
-def spice_number(text):
-    """Value of a SPICE number with an optional scale suffix (10m, 1.5meg), or None."""
-    match = re.fullmatch(rf"({NUMBER})(meg|mil|[tgkmunpf])?", text.strip().lower())
-    if not match:
-        return None
-    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
-
 
 def read_model(name, path):
     """{parameter: value} of one diode .MODEL card of sg13g2_esd.lib."""

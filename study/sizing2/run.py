@@ -20,7 +20,6 @@ import model_sets  # noqa: E402
 import stress  # noqa: E402
 from floorplan import wiring  # noqa: E402
 from ngspice_common import CORNERS, corner_libraries, lines, missing_tools, read_figures, run_ngspice, say  # noqa: E402
-from stress import BVDSS_V, device_stress, vector_name  # noqa: E402
 
 SPEC = importlib.util.spec_from_file_location("first_sizing", FIRST / "run.py")
 first = importlib.util.module_from_spec(SPEC)
