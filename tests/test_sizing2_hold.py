@@ -46,7 +46,7 @@ def candidate_text(name):
     for line in (CASES / "candidate.inc").read_text().splitlines():
         match = re.match(r"\.param (\w+)=", line)
         if match and match.group(1) in changes:
-            line = f".param {match.group(1)}={changes[match.group(1)]}"
+            line = f".param {match.group(1)}={changes[match.group(1)]}u"
         lines.append(line)
     return "\n".join(lines) + "\n"
 

@@ -260,6 +260,15 @@ def test_the_two_sets_give_different_ps_peaks_on_the_drawn_sizing(tmp_path, monk
 
 # the runner
 
+def test_every_hold_stage_gets_the_latch_runs_that_judge_it():
+    planned = {run.run_label(entry) for entry in run.planned_runs()}
+    for name in run.CANDIDATES:
+        owner = run.hold_owner(name)
+        for deck in (*run.LATCH_SUPPLIES, *run.HOLD_RAMPS):
+            for corner in CORNERS:
+                assert run.run_label((deck, corner, owner, "psp", {})) in planned, (name, deck, corner)
+
+
 def test_every_run_is_named_apart():
     labels = [run.run_label(entry) for entry in run.planned_runs()]
     assert len(labels) == len(set(labels))

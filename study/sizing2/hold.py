@@ -114,10 +114,10 @@ def hold_devices(name):
 
 
 def hold_params(name):
-    """Candidate parameters that the hold stage changes."""
+    """Candidate parameters that the hold stage changes, in um."""
     stage = hold(name)
     if stage["kind"] == "detector":
-        return {"cap_side": microns(stage["coupling_side"])}
+        return {"cap_side": stage["coupling_side"]}
     return {}
 
 

@@ -3,6 +3,7 @@
 
 import argparse
 import importlib.util
+import math
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -19,6 +20,7 @@ import hold  # noqa: E402
 import model_sets  # noqa: E402
 import stress  # noqa: E402
 from floorplan import wiring  # noqa: E402
+from trigger import ModelError, trigger_hand  # noqa: E402
 from ngspice_common import CORNERS, corner_libraries, lines, missing_tools, read_figures, run_ngspice, say  # noqa: E402
 
 SPEC = importlib.util.spec_from_file_location("first_sizing", FIRST / "run.py")
@@ -41,6 +43,7 @@ DRAWN = {"local_w": 50.0, "local_ng": 5, "vdp_w": 30.0, "vdp_ng": 3, "up_w": 120
          "rail_w": 500.0, "rail_ng": 50, "cap_side": 51.6, "res_l": 319.7, "local_drain_um": Z2,
          "up_drain_um": Z2, "vdp_drain_um": Z2, "dp_area": 0.0, "dn_area": 0.0, "hold": "none", "wiring": "rule"}
 DOWN_AREA_UM2 = 4.0
+PAD_JUNCTIONS = ("local_drain", "vdp_source", "up_drain", "stripe_p", "stripe_n")
 DOWN_PERIMETER_UM = 8.0
 
 # Dedicated diode stripes are drawn 2 um wide, so their perimeter in um is about their area in um2.
@@ -67,6 +70,7 @@ CANDIDATES = {
     "detect_fingers2": variant(hold="detect_r2000_c30", local_ng=10, vdp_ng=6),
     "detect_fingers2_drains2": variant(hold="detect_r2000_c30", local_ng=10, vdp_ng=6, local_drain_um=0.72,
                                        vdp_drain_um=0.72),
+    "detect_fingers2_updrain1": variant(hold="detect_r2000_c30", local_ng=10, vdp_ng=6, up_drain_um=1.0),
     "detect_updrain2": variant(hold="detect_r2000_c30", up_drain_um=2.0),
     "detect_localdrain2": variant(hold="detect_r2000_c30", local_drain_um=2.0),
     "detect_diodes100": variant(hold="detect_r2000_c30", dp_area=100.0, dn_area=40.0),
@@ -86,6 +90,7 @@ DESCRIPTIONS = {
     "detect_drains2": "detect with every pad device's drains 0.72 um wide, two cut columns each",
     "detect_fingers2": "detect with twice the fingers on both pad clamps",
     "detect_fingers2_drains2": "detect_fingers2 with the clamps' drains 0.72 um wide",
+    "detect_fingers2_updrain1": "detect_fingers2 with the PMOS drains 1 um wide",
     "detect_updrain2": "detect with the PMOS drains 2 um wide, area without channel",
     "detect_localdrain2": "detect with the local clamp's drains 2 um wide, area without channel",
     "detect_diodes100": "detect with 100 um2 of dpantenna and 40 um2 of dantenna stripes",
@@ -108,6 +113,12 @@ EXTRACTED_TOLERANCE_V = 0.020
 HOLD_RAMPS = {"after10": 10e-6, "after1": 1e-6}
 HOLD_SUPPLY_V = 1.32
 LATCH_SUPPLIES = {"latch132": 1.32, "latch145": 1.45}
+
+# cross-check tolerances
+# The gates on TRIG (about 680 um of channel at L 0.13 um) add about 1.5 pF to the MIM's 4 pF,
+# which the hand RC leaves out, so the release comes 1.0 to 1.8 times later.
+SUPPLY_TOLERANCE = 0.1
+RELEASE_BAND = (1.0, 1.8)
 
 ZAPS = first.ZAPS
 RAMPS = first.RAMPS
@@ -379,8 +390,7 @@ def planned_runs():
                 runs += [(deck, corner, name, mset, {}) for deck in ("leak", "signal", "cap", *RAMPS)]
             if name in PERIMETER_CANDIDATES:
                 runs += [(zap, corner, name, "esd_perimeter", {}) for zap in ZAPS]
-    holds = {candidate["hold"]: name for name, candidate in CANDIDATES.items()}
-    for name in holds.values():
+    for name in sorted({hold_owner(name) for name in CANDIDATES}):
         for corner in CORNERS:
             runs += [(deck, corner, name, "psp", {}) for deck in (*HOLD_RAMPS, *LATCH_SUPPLIES)]
     runs += [(zap, EXTRACTED_CORNER, name, "psp", {"options": "stock"}) for zap in EXTRACTED_ZAPS
@@ -544,6 +554,12 @@ def budget_scale(results, name):
 
 # report
 
+def trigger_area(candidate):
+    """Plate and bar area of the trigger and its hold stage, um2."""
+    side = hold.hold_params(candidate["hold"]).get("cap_side", candidate["cap_side"])
+    return side ** 2 + 0.5 * candidate["res_l"] + hold.hold_area_um2(candidate["hold"])
+
+
 def row_table(title, results, rows_of, mset, names):
     say(title)
     meeting = []
@@ -604,10 +620,13 @@ def report(results, failures, extracted, chosen, budget):
     say()
 
     say("## Candidates")
-    say("| Candidate | Devices | In-cell wiring | Hold stage |")
-    say("|---|---|---|---|")
+    say("The trigger's area is the plate of its cap_cmim and the bar of every rppd, the hold stage's")
+    say("included, without spacing.")
+    say("| Candidate | Devices | In-cell wiring | Hold stage | Trigger area, um2 |")
+    say("|---|---|---|---|---|")
     for name, candidate in CANDIDATES.items():
-        say(f"| {name} | {DESCRIPTIONS[name]} | {candidate['wiring']} | {candidate['hold']} |")
+        say(f"| {name} | {DESCRIPTIONS[name]} | {candidate['wiring']} | {candidate['hold']} | "
+            f"{trigger_area(candidate):.0f} |")
     say()
 
     say("## In-cell resistance")
@@ -664,13 +683,13 @@ def report(results, failures, extracted, chosen, budget):
 
     say("## Cost of each candidate")
     say("Pad capacitance is the largest over 0 to 1.32 V at 10 MHz, the largest over corners. Junction")
-    say("area on PAD counts every junction that the second set adds on PAD.")
+    say("area on PAD counts every junction on PAD, the down diode's 4 um2 included.")
     say("| Candidate | PAD junction area, um2 | pad C, first set, fF | PS at ss, first set, V | "
         "PS at ss, second set, V | ND at ss, second set, V |")
     say("|---|---|---|---|---|---|")
     for name in names:
         pad, _ = junction_entries(CANDIDATES[name])
-        area = sum(entry[4] for entry in pad if "pad_bus" in entry[2:4] or entry[3] in ("local_d", "vdp_s"))
+        area = DOWN_AREA_UM2 + sum(entry[4] for entry in pad if entry[0] in PAD_JUNCTIONS)
         cap = worst(results, "cap", "cap_max", name, "psp")
         cells_text = ["FAILED" if cap is None else f"{cap[0] * 1e15:.1f}"]
         for zap, mset in (("hbm_ps", "psp"), ("hbm_ps", "esd"), ("hbm_nd", "esd")):
@@ -743,6 +762,8 @@ def report(results, failures, extracted, chosen, budget):
                              [f"{difference * 1e3:+.1f} mV"], BUILD))
     say()
 
+    report_cross_checks(results, failures, chosen)
+
     say("## The choice")
     if chosen is None:
         say("No candidate with cells drawn to the rule meets every binding row of the first set with a")
@@ -784,6 +805,46 @@ def resistive_copies(netlists, folder):
     for cell, path in netlists.items():
         kept = [line for line in Path(path).read_text().splitlines() if not line.startswith("Cw")]
         (folder / f"{cell}.spice").write_text("\n".join(kept) + "\n")
+
+
+def report_cross_checks(results, failures, chosen):
+    """The hold stage's figures against a second calculation, each at one point."""
+    say("## Cross-checks")
+    checks = []
+
+    # compare the supply current after the slow ramp with the DC leakage at the same supply and temperature
+    owner = hold_owner(chosen or "detect")
+    after = results.get(key("after10", "ff_hot", owner, "psp"))
+    leak = results.get(key("leak", "ff_hot", owner, "psp"))
+    if after and leak:
+        checks.append((f"{owner}: supply 5 us after the 10 us ramp over the DC VDD leakage, ff_hot 125 C",
+                       after["supply_after"] / leak["vdd_0v_125c"], 1 - SUPPLY_TOLERANCE, 1 + SUPPLY_TOLERANCE))
+
+    # compare the release of TRIG without a hold stage with the trigger's RC from the kit's values
+    plain = hold_owner("drawn_rule")
+    latch = results.get(key("latch132", "tt", plain, "psp"))
+    candidate = CANDIDATES[plain]
+    try:
+        resistance, capacitance = trigger_hand(CORNERS["tt"], candidate["res_l"], candidate["cap_side"])
+    except ModelError as error:
+        failures.append(("trigger hand calculation", "tt", [str(error)], BUILD))
+        resistance = None
+    if latch and resistance:
+        hand = resistance * capacitance * math.log(LATCH_SUPPLIES["latch132"] / hold.RELEASE_V)
+        say(f"TRIG without a hold stage, tt: R {resistance / 1e3:.1f} kOhm and C {capacitance * 1e12:.2f} pF from "
+            f"the kit's values give a release after {hand * 1e9:.0f} ns from 1.32 V to 0.43 V")
+        checks.append(("release time of TRIG without a hold stage over RC ln(1.32 / 0.43), tt",
+                       latch["release_time"] / hand, *RELEASE_BAND))
+
+    for title, ratio, low, high in checks:
+        state = "within" if low <= ratio <= high else "OUTSIDE"
+        say(f"- {title}: {ratio:.4f}, {state} {low:g} to {high:g}")
+        if state == "OUTSIDE":
+            failures.append(("cross-check", title, [f"ratio {ratio:.4f}"], BUILD))
+    if len(checks) != 2:
+        say(f"- {2 - len(checks)} of 2 cross-checks could not run (Failed runs)")
+        failures.append(("cross-checks", "", [f"{2 - len(checks)} could not run"], BUILD))
+    say()
 
 
 def collect(outcomes):
