@@ -580,9 +580,12 @@ hbm_dual_diode to the benches hbm_kit and hbm_dual.
      - hbm_diode_model is a stretch row, printed beside the kit pad in the
        same set (hbm_diode_model_kit_pad). The second sizing reports how close
        each candidate comes and what it costs.
-     - Not built yet. Both stretch rows are printed as not measured until the
-       hbm_diode bench exists (``plan:bench:hbm_diode``, step 6). The second
-       sizing is ``plan:study:second_sizing`` (step 4).
+     - ``make study-sizing2`` runs every candidate in both sets. Its candidate
+       ``detect_diodes_v41`` repeats the reviewer's areas and gives PS 2.715 V
+       and ND 2.707 V at ss at 1.86 times the kit pad's capacitance, and the
+       chosen sizing gives 4.371 V (``doc/sizing.rst``, Second junction model
+       set). Both stretch rows stay not measured in sign-off until the
+       hbm_diode bench exists (``plan:bench:hbm_diode``, step 6).
    * - V4-2
      - One contact and one Via1 column on every diffusion stripe pass the
        current rule, yet at 22 Ohm a contact and 20 Ohm a via they take ND at
@@ -591,9 +594,15 @@ hbm_dual_diode to the benches hbm_kit and hbm_dual.
      - ``rules/esd_current.toml`` holds a resistance budget for each cell's
        ports at the wcs values, and finger and cut counts are variables of
        the second sizing. Benches lump paths at each corner's resistor case.
-     - Not built yet (``plan:rules:esd_current`` and
-       ``plan:study:second_sizing``, steps 4 and 5). The cells are extracted
-       without wire resistance today (``plan:extract:rc``).
+     - In part. The second sizing lumps each cell's cut resistance at the
+       corner's resistor case (``study/sizing2/cells.py``, summed by hand in
+       ``tests/test_sizing2_cells.py``). With one contact and one Via1 column
+       on every stripe of every path, the drawn sizing gives PS 2.930 V and ND
+       2.915 V at ss. The chosen sizing holds every row with that resistance and
+       not with 1.5 times it, so that resistance is its budget. The rule file and the generator's
+       check are step 5 (``plan:rules:esd_current``), and the cells are
+       extracted without wire resistance in sign-off today
+       (``plan:extract:rc``).
    * - V4-3
      - A swjuncap-0 copy of the card beside a copied corner file, reached by
        a relative ``.lib``, gives the kit's junctions back (206.95 mA on the
@@ -603,7 +612,14 @@ hbm_dual_diode to the benches hbm_kit and hbm_dual.
        prints a guard figure that fails the run unless a MOS drain with its
        channel off carries under 1 uA at 1 V forward, and a test shows that
        the two sets give different PS peaks.
-     - Not built yet (``plan:bench:hbm_diode``, step 6).
+     - In the second sizing. Every second-set run writes its card with
+       absolute includes and fails unless its guard reads under 1 uA
+       (``study/sizing2/model_sets.py``). Tests show that the written card
+       differs from the kit's in swjuncap alone, that the guard fails with the
+       kit's card at every corner, and that the two sets give PS at ss of
+       2.930 V and 4.451 V (``tests/test_sizing2_model_sets.py`` and
+       ``tests/test_sizing2_study.py``). The hbm_diode bench is step 6
+       (``plan:bench:hbm_diode``).
    * - V4-4
      - The kit pad's PS zap at tt stalls at 704 ns on the stock dantenna on its
        clamp's gate, and sign-off voids a whole bench run on any ngspice error.
@@ -617,5 +633,15 @@ hbm_dual_diode to the benches hbm_kit and hbm_dual.
 
 The reviewer found the weak keeper sound (it never latched, and it gave 0.965
 on hbm_off_bv at ss_cold) and evaluated no three-inverter hold stage, because
-the plan gives no sizes for one. The second sizing chooses between them
+the plan gives no sizes for one. The second sizing repeats both keeper figures
+(it never latches, and gives 0.966) and refuses the keeper of L 2 um, which
+latches at ff and 1.45 V with 133 mA. It chooses a three-inverter detector,
+which gives 0.843 and also lowers PS and ND by about 150 mV
 (``plan:cell:hold_stage``).
+
+The reviewer's guard figure of 0.28 uA on the written card is channel
+leakage, not junction current: it comes with the PMOS gate at the drain's
+potential, where the drain acts as the channel's source, and the same bias
+gives 28 uA at ff_hot. The study's guard puts the gate 1 V above the drain, and
+the written card then carries under 1 nA at every corner, while the kit's card
+carries 7.3 to 207 mA.

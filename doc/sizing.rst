@@ -10,6 +10,8 @@ from the run committed in that file, except the figures of the drawn cells,
 which come from ``make test`` and say so where they are given. The study runs
 schematic netlists with the kit's models at the five corners of the
 specification, with the wiring of a stated floorplan lumped into each path.
+The second sizing, at the end of this page, chooses the sizes that the cells
+redrawn for ESD current will draw, and the cells drawn today keep the first.
 
 Drawn sizes
 -----------
@@ -432,3 +434,388 @@ Running the study
 folder under ``build/study/sizing``, on six workers. The committed run took 17 minutes.
 Its tests (``tests/test_sizing_study.py``) run in CI. The study itself does not,
 because of its length.
+
+Second sizing
+=============
+
+The second sizing chooses the sizes that the redrawn cells of step 5 will draw.
+It runs the same rows as the first one, on the same schematic macro and even
+floorplan, with three things added: the resistance inside each cell between its
+ports and its devices, the trigger's hold stage, and a second junction model
+set. You run it with ``make study-sizing2``. It extracts the drawn cells with
+``parasitics = "rc"`` (``study/sizing2/extract.toml``), runs about 2400 ngspice
+runs on seven workers and writes ``study/sizing2/results.txt``. The committed
+run took 19 minutes, and every figure in this section comes from it unless a
+test is named.
+
+Chosen sizing
+-------------
+
+The study chooses ``detect_fingers2``: the first sizing's devices with twice
+the fingers on both pad clamps and the second RC detector as the hold stage.
+Among the candidates that meet every binding row of the first set with a hold
+stage that never latches, it has the least pad capacitance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Device
+     - Size
+   * - Rail clamp
+     - sg13_lv_nmos, W 500 um, L 0.13 um, 50 fingers, as drawn today
+   * - Coupling cap and pull-down
+     - cap_cmim 25.6 x 25.6 um (1 pF) from VDD to TRIG, rppd 0.5 x 319.7 um
+       from TRIG to VSS
+   * - Hold stage
+     - rppd 0.5 x 2000 um from VDD to a detector node, cap_cmim 30 x 30 um
+       from it to VSS, and three inverters from it to TRIG (PMOS and NMOS W
+       0.15 and 2 um, 2 and 1 um, 20 and 5 um, L 0.13 um)
+   * - Trigger inverter
+     - sg13_lv_pmos and sg13_lv_nmos, W 10 um each, L 0.13 um
+   * - Local clamp, each pad
+     - sg13_lv_nmos, W 50 um, L 0.13 um, 10 fingers of 5 um
+   * - VDD-to-pad clamp, each pad
+     - sg13_lv_nmos, W 30 um, L 0.13 um, 6 fingers of 5 um
+   * - Pad-to-VDD diode, each pad
+     - sg13_lv_pmos, W 120 um, L 0.18 um, 24 fingers of 5 um, gate on TRIGB,
+       as drawn today
+   * - Down diode
+     - dantenna, 2 x 2 um, as drawn today
+
+The first inverter is skewed low, because during a slow supply ramp the
+detector node lags VDD by only a little, and a balanced inverter would then
+drive TRIG high at the bottom of the ramp. Its three sizes were picked in a
+one-off exploration of the PS zap at ss and ss_cold and the 10 us ramp, with
+detector resistors from 300 to 2500 um; that script is not kept, and the study
+runs the two kept sizes whole. A shorter detector is worse than none, because
+its last inverter pulls TRIG down while the zap still lasts. A longer one (2500
+um) holds past 1.2 us but draws 1.08 mA on the 10 us ramp.
+
+Rows of the chosen sizing
+-------------------------
+
+Each figure is the worst over the five corners. The first set judges the
+binding rows. The second set is printed beside it and gates nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 20 22 22
+
+   * - Row
+     - Bound
+     - First set, worst (corner)
+     - Margin
+     - Second set, worst
+   * - hbm_ps
+     - 2.85 V
+     - 2.786 V (ss)
+     - 64 mV
+     - 4.371 V
+   * - hbm_ns
+     - 2.85 V
+     - 1.414 V (tt)
+     - 1.44 V
+     - 3.352 V
+   * - hbm_pd
+     - 2.85 V
+     - 1.375 V (ss)
+     - 1.48 V
+     - 3.820 V
+   * - hbm_nd
+     - 2.85 V
+     - 2.684 V (ss)
+     - 166 mV
+     - 3.893 V
+   * - hbm_vdd
+     - 2.0 V
+     - 1.532 V (ss)
+     - 468 mV
+     - 1.532 V
+   * - hbm_oxide
+     - 2.85 V
+     - 2.697 V
+     - 153 mV
+     - 4.287 V
+   * - hbm_off_bv
+     - 1.0
+     - 0.843
+     - 0.157
+     - 1.909
+   * - leak_pad
+     - 1000 nA
+     - 806.6 nA
+     - 193 nA
+     - 789.1 nA
+   * - leak_vdd
+     - 10 uA
+     - 8.56 uA
+     - 1.44 uA
+     - 8.53 uA
+   * - ramp (10 us)
+     - 100 uA
+     - 7.76 uA
+     - 92 uA
+     - 7.76 uA
+   * - edge
+     - 2 ns
+     - 1.44 ns
+     - 0.56 ns
+     - 1.45 ns
+   * - signal
+     - 100 uA
+     - 0.50 uA
+     - 99.5 uA
+     - 0.50 uA
+   * - cap_ratio
+     - 1.0
+     - 0.518
+     - 0.482
+     - 0.476
+
+The hold stage does what it was added for. hbm_off_bv falls from 1.061 with no
+hold stage to 0.843, and the detector lowers PS by 149 mV, ND by 153 mV and the
+10 us ramp sum from 91.6 uA to 8.1 uA (candidates ``drawn_rule`` and
+``detect``). Doubling the pad clamps' fingers at the same width lowers ND by a
+further 78 mV and NS by 237 mV, and takes 3 fF off the pad, because ten fingers
+share their drains in five stripes.
+
+In-cell resistance budget
+-------------------------
+
+A cell drawn to the ESD current rule takes each stripe's current straight up
+through its own contacts and Via1 cuts to a Metal2 plate of its net, where the
+floorplan's straps begin. Its port resistance is then the cut resistance of the
+process specification (contact 8, 17 and 22 Ohm, Via1 5, 9 and 20 Ohm, for bcs,
+typ and wcs) over the cuts of the path, with one column of cuts on each stripe.
+The study lumps that resistance into every path at each corner's resistor case
+(``study/sizing2/cells.py``), and a test sums the local clamp's drain by hand
+(``test_the_local_clamp_drain_is_summed_by_hand_from_its_cuts``). The bulk path
+ends at one row of cuts around each device, because no extraction gives the
+well's own resistance.
+
+The budget is the largest scale of these resistances at which every pad zap
+still holds at every corner. For the chosen sizing it is the scale of 1: at
+1.5 times, PS reaches 2.871 V at ss. So each port of the redrawn cells must be
+no more resistive at the wcs values than one contact column and one Via1
+column on every stripe, and ``rules/esd_current.toml`` will hold these figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Cell and port
+     - Drain, Ohm
+     - Source, Ohm
+     - Bulk, Ohm
+   * - Local clamp (PAD, VSS, VSS)
+     - 0.648
+     - 0.540
+     - 0.548
+   * - VDD-to-pad clamp (VDD, PAD, VSS)
+     - 1.079
+     - 0.810
+     - 0.639
+   * - Pad-to-VDD PMOS (PAD, VDD, VDD)
+     - 0.270
+     - 0.249
+     - 0.347
+   * - Rail clamp (VDD, VSS, VSS)
+     - 0.064
+     - 0.061
+     - 0.197
+
+Every path of the chosen sizing carries the whole 333 mA peak within the rule's
+10 mA a contact and 20 mA a Via1 cut, so here resistance binds before current
+does, as design review V4-2 found.
+
+The drawn cells are far from this budget. Their rc extraction gives 0.38 to
+5.65 Ohm from each port's label to its devices (1.11 Ohm on the local clamp's
+drain, 1.65 Ohm on the rail clamp's drain), and with those resistances the drawn
+sizing gives PS 3.212 V and ND 3.417 V at ss (candidate ``drawn_rc``). Magic puts
+a port at its label, so the study reads each port from that one point. That
+overstates a rail bar that a strap meets along its whole length: the rail
+clamp's drains lie 5.6 to 8.5 Ohm from the label one by one, against 1.65 Ohm
+for all of them together. The down diode keeps its capacitance-only extraction,
+because Magic's resistance extraction crashes on it.
+
+The lumped figures do not match a run of the extracted cells themselves. With
+the rc-extracted cells in the macro (wiring capacitors left out, because with
+them the run takes femtosecond steps and never ends), PS at ss is 3.456 V
+against 3.215 V lumped, and ND 3.724 V against 3.421 V, 241 and 303 mV apart
+where the issue asked for 20 mV. Both runs take the 10 ns output step and loose
+truncation tolerance of the first sizing's stock runs, because the extracted
+column stalls with the finer settings. Runs made by hand while looking for the
+cause, and not kept in the study, narrowed it down. The extracted cells with
+every wire resistor set to 0.1 mOhm give 2.744 V, within 15 mV of the first
+sizing's 2.759 V without in-cell resistance. At DC, with TRIG held at 1.6 V and
+0.3 A into PADP, the two netlists put VDD within 2 mV of each other. Swapping
+one cell at a time shows that the rail clamp holds most of the gap (205 mV in
+PS). In the zap the
+rail clamp runs in saturation, so VDD is set by a small balance of currents,
+and the extracted cell's TRIG sits 13 to 24 mV lower than the lumped one's from
+the first nanoseconds. The cause inside the extracted rail clamp was not found.
+Until it is, the lumped in-cell figures are optimistic for cells as resistive
+as today's, and this stands in ``signoff/pending``
+(``plan:sizing2:extracted_lumping``).
+
+Second junction model set
+-------------------------
+
+The second set turns the PSP junctions off and puts the kit's ESD diodes at the
+area and perimeter of every junction on an ESD path: the local clamp's drain,
+the VDD-to-pad clamp's drain and source, the PMOS drain, the rail clamp's drain,
+the down diode and any added stripe. The study writes the PSP card for each run
+from the kit's own parameter file with swjuncap 0 and nothing else changed,
+points the copies' includes at each other by absolute path, and loads it in
+place of the kit's MOS corner section. A test shows that the written card
+differs from the kit's in swjuncap alone. Every second-set run prints a guard
+figure, the drawn PMOS drain 1 V forward into its well with its channel off,
+and fails at 1 uA or more. With the gate 1 V above the drain the written card
+gives well under 1 nA at every corner, and the kit's card 7.3 to 207 mA. With
+the gate at the drain's own potential the written card gives 0.28 uA at ss, the
+figure of design review V4-3, and 28 uA at ff_hot, which is channel leakage and
+not junction current, so the guard turns the gate off.
+
+A test holds the study's PMOS drain junction at ss to the kit's diode equation
+by hand (43.69 mA at 1.450 V in both), and another shows that the two sets give
+PS at ss of 2.930 V and 4.451 V on ``drawn_rule``. Scaling each diode's series
+resistance by perimeter instead of area, at the kit's 2 kV device as reference,
+lowers PS at ss to 3.436 V on ``detect``.
+
+No candidate within the capacitance bound holds the window in this set. What
+the second set asks for is junction area on PAD, and area costs capacitance in
+the first set.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 15 15
+
+   * - Candidate
+     - PAD junction, um2
+     - Pad C, fF
+     - PS at ss, second set, V
+     - ND at ss, second set, V
+     - cap_ratio, first set
+   * - detect_fingers2 (chosen)
+     - 43.5
+     - 146.7
+     - 4.371
+     - 3.893
+     - 0.518
+   * - detect_drains2
+     - 76.0
+     - 186.4
+     - 3.778
+     - 3.470
+     - 0.659
+   * - detect_fingers2_updrain1
+     - 80.7
+     - 197.8
+     - 3.535
+     - 3.893
+     - 0.699
+   * - detect_updrain2
+     - 142.2
+     - 283.5
+     - 3.094
+     - 3.803
+     - 1.002
+   * - detect_diodes100
+     - 185.0
+     - 300.0
+     - 3.013
+     - 3.023
+     - 1.060
+   * - detect_diodes_v41
+     - 402.0
+     - 527.5
+     - 2.715
+     - 2.707
+     - 1.863
+
+Only ``detect_diodes_v41``, with the 270 um2 of P+/NWell and 110 um2 more of
+N+/PWell of design review V4-1, meets every pad zap in the second set, at 1.86
+times the kit pad's capacitance. Wider PMOS drains buy the second set's PS at
+10 to 16 mV a femtofarad but leave ND where it was, and diode stripes buy PS and
+ND together at about 9 and 5 mV a femtofarad.
+
+Hold stages
+-----------
+
+Each hold stage runs a latch test at 1.32 V and 1.45 V at every corner, with
+TRIG started at VDD, and a supply ramp of 10 us and of 1 us. The weak keeper
+(W 0.15 um, L 4 um) never latches and gives 0.966 on hbm_off_bv at ss_cold, as
+the fourth review found, but it leaves PS at 2.930 V at ss with the rule's
+in-cell resistance. The keeper of L 2 um latches at ff and 1.45 V (TRIG at
+0.747 V and 133 mA after 20 us) and is refused. The keeper of L 8 um gives
+1.014. Both detectors release TRIG within 25 ns in every latch run, and 5 us
+after either ramp the supply draws its DC leakage (at most 10.1 uA, at ff_hot).
+
+The detector costs the 1 us ramp, which is a stretch row. A fast ramp leaves
+the detector node behind VDD long enough for the inverters to drive TRIG to VDD,
+so every clamp on TRIG conducts fully: 450 mA at ff against 88 mA with no hold
+stage.
+
+Rows that no candidate meets
+----------------------------
+
+Every binding row is met. Three stretch rows are not, each after at least three
+distinct attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 24 58
+
+   * - Row
+     - Chosen sizing
+     - Attempts and their best figures
+   * - ramp_fast
+     - 450 mA (ff)
+     - The first sizing's candidates, 88.5 mA at best; no hold stage with the
+       rule's in-cell resistance, 88.0 mA; keepers, 97.8 to 128 mA; detectors,
+       450 to 454 mA
+   * - cap_ratio_goal
+     - 0.518
+     - First sizing's 24 shared PMOS fingers, 0.530; twice the clamps'
+       fingers, 0.518 (with a keeper, 0.518); every added junction area raises
+       it
+   * - hbm_diode_model
+     - 4.371 V
+     - Wider drains, 3.778 V at 0.659; wider PMOS drains, 3.803 V (ND; PS
+       3.094 V) at 1.002; diode stripes of 140 um2, 3.023 V at 1.06; the
+       review's 380 um2, 2.715 V at 1.86 of the kit pad's capacitance
+
+Cross-checks
+------------
+
+The study compares the hold runs with a second calculation in every run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Figure and its second calculation
+     - Ratio
+     - Band
+   * - Supply 5 us after the 10 us ramp, over the DC VDD leakage at the same
+       corner (detect, ff_hot, 125 C)
+     - 1.002
+     - 0.9 to 1.1
+   * - Release time of TRIG without a hold stage, over RC ln(1.32 / 0.43)
+       from the kit's rsh_rppd and cap_carea (tt, 729 ns by hand)
+     - 1.238
+     - 1.0 to 1.8
+
+The release band is wide and one-sided, because the gates on TRIG add about
+1.5 pF to the MIM's 4 pF, which the hand RC leaves out. Tests in CI hold the
+rest: the rule's in-cell resistance against a sum by hand, each extracted port
+resistance against an ngspice run of the same wires
+(``tests/test_sizing2_cell_resistance.py``), and the second set's diode against
+its equation by hand (``tests/test_sizing2_model_sets.py`` and
+``tests/test_sizing2_study.py``).
+
+Its tests (``tests/test_sizing2_*.py``) run in CI, and the study itself does
+not, because of its length. The study exits non-zero while the comparison with
+the extracted cells stays outside its 20 mV, and it lists that comparison under
+Failed runs.

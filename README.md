@@ -406,13 +406,16 @@ each ESD path has left for wiring.
 The study exits non-zero, because some zaps with the stock dantenna still stall, and it
 lists them. Its zap figures come from runs without the dantenna.
 
-This is the first sizing. It runs the zaps with the PSP junctions of the kit's MOS cards
-alone, has no hold stage in the trigger, and lumps only the floorplan's wiring. The
-fourth version of the architecture asks for a second sizing (step 4) that runs every
-candidate in both junction model sets, with the trigger's hold stages, the wire
-resistance inside the drawn cells, and junction areas, finger and cut counts as
-variables. Until it exists, the sizes above stand, and `signoff/pending` lists the second
-sizing and every part that follows from it.
+This is the first sizing, which the cells drawn today carry. It runs the zaps with the
+PSP junctions of the kit's MOS cards alone, has no hold stage in the trigger, and lumps
+only the floorplan's wiring. The second sizing (`make study-sizing2`, `study/sizing2/`)
+runs every candidate in both junction model sets, with the trigger's hold stages, the
+resistance inside the cells from their ports to their devices, and junction areas and
+finger counts as variables. It chooses the same devices with twice the fingers on both
+pad clamps (10 of 5 um and 6 of 5 um) and a second RC detector as the trigger's hold
+stage, and it sets the resistance budget of every cell port. `doc/sizing.rst` gives both
+sets' margins and what the second set would cost. The cells are redrawn to it in step 5,
+and until then `signoff/pending` lists them.
 
 ## Studies
 
@@ -421,8 +424,11 @@ sizing and every part that follows from it.
 `make study-change-l018` runs the review of the up-diode channel length
 (`study/change_l018/`) in about three minutes. It exits non-zero, because four zaps at
 125 C stall on the stock dantenna model, and it lists them. `doc/design_review.rst` gives
-what each case and finding showed and what was done about it. `make study-sizing` is the
-sizing study above.
+what each case and finding showed and what was done about it. `make study-sizing` and
+`make study-sizing2` are the two sizing studies above. The second extracts the drawn cells
+with `signoff extract` first, so it builds them, and it takes about 20 minutes on eight
+cores. It exits non-zero while its extracted-cell comparison stays outside its tolerance
+(`plan:sizing2:extracted_lumping`), and it lists that under Failed runs.
 
 ## Open items
 
