@@ -11,6 +11,30 @@ class StressError(Exception):
     pass
 
 
+def macro_devices(pad, rail):
+    """Every MOS of a study's macro as (name, type, drain, gate, source, bulk, channel vector).
+
+    `pad` maps local, vdd_to_pad and pmos to (drain, gate, source, bulk) inside pad_column, a
+    name of "trig" or "trigb" being the macro's own net; a device left out is not in the macro.
+    `rail` gives the rail clamp's (drain, source, bulk) and its supplies (vdd, vss) inside
+    rail_clamp."""
+    found = []
+    for column in ("xpadp", "xpadn"):
+        node = f"xmacro.{column}"
+        for name, kind, instance in (("local", "n", "xclamp"), ("vdd_to_pad", "n", "xvdp"), ("pmos", "p", None)):
+            if name not in pad:
+                continue
+            terminals = [net if net in ("trig", "trigb") else f"{node}.{net}" for net in pad[name]]
+            channel = f"@n.{node}.{instance}.nsg13_lv_nmos[ids]" if instance else None
+            found.append((f"{column}.{name}", kind, *terminals, channel))
+    base = "xmacro.xrail"
+    drain, source, bulk, vdd, vss = (f"{base}.{net}" for net in rail)
+    found.append(("rail", "n", drain, "trig", source, bulk, f"@n.{base}.xclamp.nsg13_lv_nmos[ids]"))
+    found.append(("inverter_p", "p", "trigb", "trig", vdd, vdd, None))
+    found.append(("inverter_n", "n", "trigb", "trig", vss, vss, None))
+    return found
+
+
 def clamps(found):
     """(name, channel vector) of every clamp whose gate is TRIG."""
     return [(name, channel) for name, _, _, gate, _, _, channel in found

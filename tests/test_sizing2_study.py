@@ -163,6 +163,14 @@ def test_a_row_is_met_up_to_its_bound_only():
     assert not run.meets(run.binding(results, NAME, "psp"))
 
 
+def test_the_row_table_lists_the_candidates_that_meet_every_row_of_its_set():
+    other = "keep_drains2"
+    results = {**full_results(NAME), **full_results(other), **full_results(NAME, "esd")}
+    results[run.key("hbm_nd", "ss", other, "psp")]["protected_peak"] = 2.9
+    assert run.row_table("", results, run.binding, "psp", [NAME, other]) == [NAME]
+    assert run.row_table("", results, run.binding, "esd", [NAME]) == [NAME]
+
+
 # the choice
 
 def latch_results(name, release=900e-9, trig=0.01, supply=1e-6):

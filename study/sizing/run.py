@@ -150,22 +150,12 @@ class StudyError(Exception):
 
 def devices(candidate):
     """Every MOS of the macro as (name, type, drain, gate, source, bulk, channel vector)."""
-    found = []
-    for pad in ("xpadp", "xpadn"):
-        node = f"xmacro.{pad}"
-        found.append((f"{pad}.local", "n", f"{node}.pad_dev", "trig", f"{node}.vss_dev", f"{node}.vss_dev",
-                      f"@n.{node}.xclamp.nsg13_lv_nmos[ids]"))
-        if candidate["vdp_on"]:
-            found.append((f"{pad}.vdd_to_pad", "n", f"{node}.vdd_dev", "trig", f"{node}.pad_dev",
-                          f"{node}.vss_dev", f"@n.{node}.xvdp.nsg13_lv_nmos[ids]"))
-        found.append((f"{pad}.pmos", "p", f"{node}.pad_dev", f"{node}.up_gate", f"{node}.vdd_dev",
-                      f"{node}.vdd_dev", None))
-    rail = "xmacro.xrail"
-    found.append(("rail", "n", f"{rail}.vdd_dev", "trig", f"{rail}.vss_dev", f"{rail}.vss_dev",
-                  f"@n.{rail}.xclamp.nsg13_lv_nmos[ids]"))
-    found.append(("inverter_p", "p", "trigb", "trig", f"{rail}.vdd_dev", f"{rail}.vdd_dev", None))
-    found.append(("inverter_n", "n", "trigb", "trig", f"{rail}.vss_dev", f"{rail}.vss_dev", None))
-    return found
+    pad = {"local": ("pad_dev", "trig", "vss_dev", "vss_dev"),
+           "vdd_to_pad": ("vdd_dev", "trig", "pad_dev", "vss_dev"),
+           "pmos": ("pad_dev", "up_gate", "vdd_dev", "vdd_dev")}
+    if not candidate["vdp_on"]:
+        del pad["vdd_to_pad"]
+    return stress.macro_devices(pad, ("vdd_dev", "vss_dev", "vss_dev", "vdd_dev", "vss_dev"))
 
 
 def clamps(candidate):
@@ -428,11 +418,11 @@ def cap_ratio(results, name):
     return max(ratios)
 
 
-def row_table(title, results, rows_of):
+def row_table(title, results, rows_of, names=CANDIDATES):
     """One line a candidate, one column a row, and the names of those that meet every row."""
     say(title)
     meeting = []
-    for index, name in enumerate(CANDIDATES):
+    for index, name in enumerate(names):
         rows = rows_of(results, name)
         if index == 0:
             header = [f"{row} ({limit:g} {unit})".replace(" )", ")") for row, _, limit, unit in rows]

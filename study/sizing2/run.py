@@ -133,22 +133,11 @@ class StudyError(Exception):
 # devices and their terminals
 
 def devices(candidate):
-    """Every MOS of the macro as (name, type, drain, gate, source, bulk, channel vector)."""
-    found = []
-    for pad in ("xpadp", "xpadn"):
-        node = f"xmacro.{pad}"
-        found.append((f"{pad}.local", "n", f"{node}.local_d", "trig", f"{node}.local_s", f"{node}.local_b",
-                      f"@n.{node}.xclamp.nsg13_lv_nmos[ids]"))
-        found.append((f"{pad}.vdd_to_pad", "n", f"{node}.vdp_d", "trig", f"{node}.vdp_s", f"{node}.vdp_b",
-                      f"@n.{node}.xvdp.nsg13_lv_nmos[ids]"))
-        found.append((f"{pad}.pmos", "p", f"{node}.up_d", "trigb", f"{node}.up_s", f"{node}.up_b", None))
-    rail = "xmacro.xrail"
-    found.append(("rail", "n", f"{rail}.rail_d", "trig", f"{rail}.rail_s", f"{rail}.rail_b",
-                  f"@n.{rail}.xclamp.nsg13_lv_nmos[ids]"))
-    found.append(("inverter_p", "p", "trigb", "trig", f"{rail}.vdd_dev", f"{rail}.vdd_dev", None))
-    found.append(("inverter_n", "n", "trigb", "trig", f"{rail}.vss_dev", f"{rail}.vss_dev", None))
-    found += [(*entry, None) for entry in hold.hold_devices(candidate["hold"])]
-    return found
+    """Every MOS of the macro and its hold stage as (name, type, drain, gate, source, bulk, channel vector)."""
+    pad = {"local": ("local_d", "trig", "local_s", "local_b"), "vdd_to_pad": ("vdp_d", "trig", "vdp_s", "vdp_b"),
+           "pmos": ("up_d", "trigb", "up_s", "up_b")}
+    found = stress.macro_devices(pad, ("rail_d", "rail_s", "rail_b", "vdd_dev", "vss_dev"))
+    return found + [(*entry, None) for entry in hold.hold_devices(candidate["hold"])]
 
 
 # candidate decks
@@ -561,21 +550,8 @@ def trigger_area(candidate):
 
 
 def row_table(title, results, rows_of, mset, names):
-    say(title)
-    meeting = []
-    for index, name in enumerate(names):
-        rows = rows_of(results, name, mset)
-        if index == 0:
-            header = [f"{row} ({limit:g} {unit})".replace(" )", ")") for row, _, limit, unit in rows]
-            say("| Candidate | " + " | ".join(header) + " |")
-            say("|---|" + "---|" * len(header))
-        cells_text = ["FAILED" if value is None else f"{value:.4g}" + (" over" if value > limit else "")
-                      for _, value, limit, _ in rows]
-        if meets(rows):
-            meeting.append(name)
-        say(f"| {name} | " + " | ".join(cells_text) + " |")
-    say()
-    return meeting
+    """The first study's table of rows, for one junction model set."""
+    return first.row_table(title, results, lambda found, name: rows_of(found, name, mset), names)
 
 
 def corner_table(title, results, deck, figure, scale, unit, limit, names, msets):
