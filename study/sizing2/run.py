@@ -35,7 +35,6 @@ WORKERS = 7
 # junction model sets: the kit's PSP junctions, and the kit's ESD diodes in their place
 SETS = {"psp": "first set, PSP junctions", "esd": "second set, ESD diodes scaled by area",
         "esd_perimeter": "second set, diode resistance scaled by perimeter"}
-STRETCH_SETS = ("esd",)
 
 # the drawn sizing (the first sizing's v3_ng24), stripe widths in um
 Z2 = cells.INNER_UM
@@ -43,8 +42,8 @@ DRAWN = {"local_w": 50.0, "local_ng": 5, "vdp_w": 30.0, "vdp_ng": 3, "up_w": 120
          "rail_w": 500.0, "rail_ng": 50, "cap_side": 51.6, "res_l": 319.7, "local_drain_um": Z2,
          "up_drain_um": Z2, "vdp_drain_um": Z2, "dp_area": 0.0, "dn_area": 0.0, "hold": "none", "wiring": "rule"}
 DOWN_AREA_UM2 = 4.0
-PAD_JUNCTIONS = ("local_drain", "vdp_source", "up_drain", "stripe_p", "stripe_n")
 DOWN_PERIMETER_UM = 8.0
+PAD_JUNCTIONS = ("local_drain", "vdp_source", "up_drain", "stripe_p", "stripe_n")
 
 # Dedicated diode stripes are drawn 2 um wide, so their perimeter in um is about their area in um2.
 STRIPE_WIDTH_UM = 2.0
