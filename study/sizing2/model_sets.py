@@ -167,7 +167,7 @@ def write_card(folder, setting):
     ngspice resolves a copied file's relative includes to the kit's own files, which gives the
     junctions back without a word, so every include of a written copy is an absolute path.
     Zeroing AD and PD on the instances is no substitute, because the junction keeps its
-    gate-edge part, and the guard's PMOS then still carries 4.1 mA at 1 V at ss.
+    gate-edge part, and the guard's PMOS then still carries 2.4 mA at 1 V at ss.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
