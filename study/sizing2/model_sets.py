@@ -1,7 +1,6 @@
 # Second junction model set
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -12,8 +11,8 @@ sys.path.insert(0, str(STUDY.parents[1] / "bench"))
 from bench_figures import BenchError  # noqa: E402
 from finger_hand import DIODE_BOLTZ as BOLTZMANN, DIODE_CHARGE as CHARGE, KELVIN  # noqa: E402
 from finger_hand import REFTEMP as REFERENCE_KELVIN  # noqa: E402
-from kit_files import number_or_none as spice_number, text_lines  # noqa: E402
-from ngspice_common import KIT, NGSPICE, NUMBER  # noqa: E402
+from kit_files import models_folder, number_or_none as spice_number, text_lines  # noqa: E402
+from ngspice_common import NUMBER  # noqa: E402
 
 CORNER_FILE = "cornerMOSlv.lib"
 MOD_FILE = "sg13g2_moslv_mod.lib"
@@ -51,11 +50,11 @@ class ModelError(Exception):
 
 
 def kit_models():
-    """Folder of the kit's ngspice models, which must exist."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ModelError("PDK_ROOT is not set")
-    return Path(root) / KIT / NGSPICE / "models"
+    """Folder of the kit's ngspice models."""
+    try:
+        return models_folder()
+    except BenchError as error:
+        raise ModelError(str(error)) from None
 
 
 def read_kit_file(name):
