@@ -421,7 +421,7 @@ row edge gives that reason.
 | leak (`bench/leak.sp`) | VDD at 1.32 V, TRIG and TRIGB left to the cell, solved with both pads at 0 V and again with PADP at VDD | `vdd_ua`, `pad_na`, `pad_low_na`, `pad_high_na`, `pad_high_worse`, `rail_vdd_ua`, `rail_share`, `pad_vdd_ua`, `rail_ratio` |
 | ramp (`bench/ramp.sp`) | VDD ramps from 0 to 1.32 V in 10 us and in 1 us, each with the pads at 0 V and with the pads following VDD | `clamp_ua`, `clamp_pads_follow`, `fast_clamp_ua`, `fast_clamp_pads_follow`, `det_ratio` |
 | signal (`bench/signal.sp`) | VDD at the corner's supply, PADP steps from 0.6 to 1.2 V in 20 ps at 1 ns and back at 4 ns, PADN is its complement | `clamp_ua`, `clamp_vdd_pad`, `local_clamp_ua`, `vdd_pad_clamp_ua`, `dc_ratio` |
-| edge (`bench/edge.sp`) | 500 V HBM zap into VDD with 100 pF from VDD to VSS | `on_ns` |
+| edge (`bench/edge.sp`) | 500 V HBM zap into VDD from 100 pF through 1.5 kOhm and 2.5 uH in series, with 100 pF from VDD to VSS | `on_ns` |
 
 `vdd_ua` is the VDD current with both pads at 0 V, and `rail_share` is the rail clamp's
 part of it over the 10 uA of leak_vdd. `pad_na` is the larger PADP current of two states,
